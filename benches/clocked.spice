@@ -1,0 +1,43 @@
+* Baoqen clocked: photons under a bit clock, clock-driven, VCON 1.0 V
+
+.include $ROOT/spice/frontend.spice
+.include $ROOT/benches/spad.spice
+.include $ROOT/benches/fixture.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/tests/cases/clocked.spice
+
+* SUPPLIES
+vsupply_vdd vdd 0 {vdd}
+vsupply_vex vex 0 {vex}
+vsupply_hv hv 0 {25 + vex}
+vsupply_load vddload 0 {vdd}
+
+* STIMULUS
+vvcon vcon_src 0 1.0
+vgate gate_src 0 {vdd}
+ecrst crst_src 0 crst_unit 0 {vdd}
+
+xpix ph vcon_src gate_src crst_src vdd vex hv vddload pixel
+
+* The loop of the quench PMOS and the sense inverter has a metastable operating point, so the
+* run starts from the idle state.
+.ic v(xpix.anode)=0 v(xpix.xdut.qg)={vex}
+
+.csparam tstop_run={tstop}
+.control
+set num_threads=1
+tran 1p $&tstop_run 0 20p
+
+let out = v(xpix.out)
+let iav = i(v.xpix.xspad.vbranch)
+let anode = v(xpix.anode)
+let gate = v(xpix.gate)
+let crst = v(xpix.crst)
+let ivdd = -i(vsupply_vdd)
+let ivex = -i(vsupply_vex)
+set wr_singlescale
+set wr_vecnames
+wrdata clocked.dat out iav ph anode gate crst vdd vex
+quit
+.endc
+.end

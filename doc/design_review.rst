@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it and who were given only
+the requirements and the plan. Findings R1 to R10 came from the first review, S1 to S5 from a second
+reading of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and
+the bench or test of this project that covers it. Where the covering part is not built yet, the row
+says so and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A photon during hold-off finds the SPAD a few mV above breakdown, latches the bench model's
+       avalanche for the length of its pulse, and is counted with no output pulse.
+     - high
+     - The model latches only at V(K,A) of 25.1 V or more, where the branch carries 100 uA, and an
+       avalanche counts only when the branch current passes 100 uA.
+     - The SPAD model's own test (``tests/spad``): 25.05 V is not counted, 25.2 V latches, and a
+       latched avalanche clears with the anode within 0.1 V of VEX. The burst bench.
+   * - R2
+     - A long pfet_01v8 as the starving device is deep in weak inversion at VCON 1.0 V, so the
+       hold-off runs to microseconds at typical and to milliseconds at ss_cold.
+     - high
+     - pfet_01v8_lvt with L of at least 2 um. The sweep and model benches stop at 3 us and fail
+       there.
+     - The sweep bench at all four corners (rows deadtime_ratio and sweep_monotonic). The hold-off
+       table in the datasheet.
+   * - R3
+     - With 2 um2 of starving gate, sigma over mean of the dead time at VCON 0.6 V comes to about
+       3.2% against a 2% budget.
+     - high
+     - At least 8 um2 of starving gate, at least 0.5 um2 for each device of the inverter that
+       detects the ramp, a kit capacitor, and no m copies among devices that must mismatch apart.
+     - The mismatch bench, 50 samples (row deadtime_sigma).
+   * - R4
+     - A square-law model of the starved delay mispredicts VCON 0.6 V by 20% at typical.
+     - medium
+     - An EKV-type equation with the kit's slope factor, fitted at 0.2, 0.4, 0.5, 0.7, 0.8 and
+       1.0 V with 0.6 V left out, failing on any residual over 3%.
+     - Not built yet: the model bench (row model_agreement), listed in ``signoff/pending``.
+   * - R5
+     - No corner tested the level shifters at their hardest flip (1.62 V against VEX 3.6 V).
+     - high
+     - ss_cold pairs VDD 1.62 V with VEX 3.6 V. The shifters, the gate-OFF pull-down and the reset
+       NMOS are sized there.
+     - The event, gated and lockup benches at ss_cold. The crossing runs (fs and sf at both
+       temperatures) are not recorded yet and stand in ``signoff/pending``.
+   * - R6
+     - With VEX up and VDD missing, a shifter latch that powers up high holds the reset NMOS on and
+       the first avalanche never quenches.
+     - high
+     - A VDD-absent detector on VEX (NOVDD) holds the reset NMOS off and QG low, so the anode is
+       parked at VEX.
+     - The startup bench, with each VEX-side latch started in both states and the VEX and
+       high-voltage currents checked while VDD is missing.
+   * - R7
+     - With VDD up and VEX missing, OUT can pulse with no avalanche.
+     - medium
+     - A VEX-absent detector in the sense stage holds DET low. NOVDD also holds DET low while VDD
+       is missing, through a net from the reset driver to the sense stage that the plan's port
+       tables lacked. GATE stays low until both supplies are up.
+     - The startup bench, counting OUT from time zero with each VDD-side latch started in both
+       states.
+   * - R8
+     - A photon just before GATE falls gives a runt or an outcome that changes with the corner.
+     - high
+     - Each detection is decided at the rising edge of DET. A photon is due only at least 1 ns
+       before GATE falls, or once the anode has armed again after gate-ON.
+     - The gated bench at all four corners, printing the photons due.
+   * - R9
+     - A pixel that stops arming keeps count_error at zero.
+     - medium
+     - count_error is printed only if every photon that arrives with the anode armed starts an
+       avalanche.
+     - ``benches/pulses.py`` and its tests. The burst, clocked, lockup and startup benches.
+   * - R10
+     - CRST cannot rise at every bit start and fall mid-bit from one flop.
+     - medium
+     - CRST from the kit's clock-gating cell with a flop-driven enable, or from a posedge and a
+       negedge flop through one XOR.
+     - Not built yet: the sequencer, its bench and its flow, listed in ``signoff/pending``.
+   * - S1
+     - A photon while the reset pulls the anode down, above the sense threshold, latches a full
+       avalanche. A reset NMOS sized for the avalanche alone then stalls against the quench PMOS,
+       and DET, HOLD and RST stay high for good.
+     - high
+     - The reset NMOS holds the anode 0.2 V below the sense threshold against the avalanche and the
+       fully-on quench PMOS together, at every corner.
+     - The lockup bench at every corner (project row lockup), which places a photon as the anode
+       falls through 75% of VEX and then checks that the pixel counts again.
+   * - S2
+     - GATE falling during a reset can cut it short, so DET gives a short low pulse and OUT a second
+       pulse or a runt.
+     - medium
+     - RESULT_S2
+     - The gated bench, whose stimulus sweeps the fall of GATE from 2 ns to 6 ns after a due photon,
+       at all four corners.
+   * - S3
+     - Rows that the specification sets on the extracted layout can be met on the schematic alone,
+       because the configuration of kind models simulates the schematic.
+     - high
+     - A configuration of kind analog for the drawn front end will run the event and power benches
+       on the extracted netlist against the same limits. Until then every figure is marked as coming
+       from the schematic.
+     - Not built yet: the layout and its analog configuration, listed in ``signoff/pending``.
+   * - S4
+     - False and missing pulses cancel in count_error and false_pulses.
+     - medium
+     - Pulses are matched to avalanches (or to due photons in the gated bench) one by one, and the
+       figure is unmatched pulses plus missed events. A photon in the last 1 ns before GATE falls
+       may give one pulse or none.
+     - ``benches/pulses.py`` and its tests (``tests/test_pulses.py``).
+   * - S5
+     - No transistor bench exercises the clock-driven reset, so a wrongly wired REQ would pass every
+       row.
+     - medium
+     - A clock-driven bench at VCON 1.0 V, whose figure is withheld unless every CRST edge during a
+       hold-off arms the anode again within 3 ns.
+     - The clocked bench at every corner (project row clocked).

@@ -1,0 +1,25 @@
+* Baoqen front end
+
+.subckt frontend ANODE OUT VCON GATE CRST VDD VEX VSS
+
+* ANODE SIDE
+xpquench ANODE VDD VSS pquench
+xaquench ANODE QG VEX aquench
+xsense ANODE QG DET NOVDD VEX VDD VSS sense
+xresetdrv RST GOFF ANODE QG NOVDD VDD VEX VSS resetdrv
+
+* TIMING AND LOGIC
+xholdoff DET VCON HOLD VDD VSS holdoff
+xpixlogic DET HOLD CRST GATE RST GOFF OUT VDD VSS pixlogic
+
+* ESTIMATED WIRE LOADS
+* Removed net by net once the front end is drawn and extracted.
+cwire_anode ANODE VSS 10f
+cwire_qg QG VSS 3f
+cwire_det DET VSS 3f
+cwire_hold HOLD VSS 2f
+cwire_rst RST VSS 3f
+cwire_goff GOFF VSS 3f
+cwire_novdd NOVDD VSS 2f
+
+.ends frontend

@@ -1,0 +1,24 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -40 80 -40 {}
+L 4 -80 40 80 40 {}
+L 4 -80 -40 -80 40 {}
+L 4 80 -40 80 40 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=ANODE dir=inout}
+T {ANODE} -75 -26 0 0 0.2 0.2 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=QG dir=in}
+T {QG} -75 -6 0 0 0.2 0.2 {}
+L 4 80 -20 100 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=VEX dir=inout}
+T {VEX} 75 -26 0 1 0.2 0.2 {}
+T {@symname} -70 -70 0 0 0.25 0.25 {}
+T {@name} -70 45 0 0 0.2 0.2 {}
