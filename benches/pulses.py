@@ -12,7 +12,9 @@ HOLDOFF_FRACTION = 0.95     # of VEX
 MISSING_FRACTION = 0.10     # of the largest supply value in the record
 LEAKAGE_LIMIT = 10e-6       # A
 
-MATCH_WINDOW = 3 * NS
+# An avalanche that starts while the reset holds the anode down shows only once the reset lets
+# go, so its pulse may come as late as the reset recovery (3 ns) plus the onset (1.5 ns) limits.
+MATCH_WINDOW = 4.5 * NS
 AVALANCHE_WINDOW = 0.3 * NS
 REARM_WINDOW = 3 * NS
 GATE_MARGIN = 1 * NS

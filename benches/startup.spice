@@ -25,6 +25,7 @@ vsupply_hv_1 hv_1 0 pwl(0 25 100n 25 1.1u {25 + vex})
 xpix_1 ph vcon_src gate_src crst_src vdd_1 vex_1 hv_1 vddload pixel
 .ic v(xpix_1.xdut.xpixlogic.armed)={vdd} v(xpix_1.xdut.xpixlogic.armedb)=0
 + v(xpix_1.xdut.xpixlogic.req)={vdd} v(xpix_1.xdut.xpixlogic.reqb)=0
++ v(xpix_1.xdut.xpixlogic.primed)={vdd} v(xpix_1.xdut.xpixlogic.primedb)=0
 
 * VDD FIRST, LATCHES CLEAR
 vsupply_vdd_2 vdd_2 0 {vdd}
@@ -33,6 +34,7 @@ vsupply_hv_2 hv_2 0 pwl(0 25 100n 25 1.1u {25 + vex})
 xpix_2 ph vcon_src gate_src crst_src vdd_2 vex_2 hv_2 vddload pixel
 .ic v(xpix_2.xdut.xpixlogic.armed)=0 v(xpix_2.xdut.xpixlogic.armedb)={vdd}
 + v(xpix_2.xdut.xpixlogic.req)=0 v(xpix_2.xdut.xpixlogic.reqb)={vdd}
++ v(xpix_2.xdut.xpixlogic.primed)=0 v(xpix_2.xdut.xpixlogic.primedb)={vdd}
 
 * VEX FIRST, LATCHES SET
 vsupply_vdd_3 vdd_3 0 pwl(0 0 100n 0 1.1u {vdd})

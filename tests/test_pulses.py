@@ -133,14 +133,14 @@ class BurstTest(PulsesTestCase):
         self.assertEqual(figures["count_error"], 2)
 
     def test_match_window(self):
-        inside = Waveforms().photon(9.98).avalanche(10.0).pulse(12.5)
-        outside = Waveforms().photon(9.98).avalanche(10.0).pulse(13.5)
+        inside = Waveforms().photon(9.98).avalanche(10.0).pulse(14.0)
+        outside = Waveforms().photon(9.98).avalanche(10.0).pulse(15.0)
         self.assertEqual(self.figures("burst", inside)["count_error"], 0)
         self.assertEqual(self.figures("burst", outside)["count_error"], 2)
 
     def test_pulse_after_next_onset_is_not_taken(self):
         waveforms = Waveforms().photon(9.98).avalanche(10.0).photon(10.98).avalanche(11.0)
-        waveforms.pulse(11.6, width=0.5).pulse(13.5)
+        waveforms.pulse(11.6, width=0.5).pulse(15.0)
         figures = self.figures("burst", waveforms)
         self.assertEqual((figures["missed"], figures["extra"]), (1, 1))
 

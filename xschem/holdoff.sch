@@ -15,7 +15,7 @@ C {devices/lab_pin.sym} -20 -100 0 0 {name=l1 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l4 sig_type=std_logic lab=detb}
-T {clears HOLD within 0.2 ns at ss} 70 -110 0 0 0.2 0.2 {}
+T {clears HOLD within 0.25 ns at ss} 70 -110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdetn W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l5 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l6 sig_type=std_logic lab=VSS}
@@ -47,7 +47,7 @@ T {20 fF plus the detector gates, 2.5 ns at tt with VCON 0.2 V} 570 290 0 0 0.2 
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 480 0 0 {name=Cvcon model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 450 0 1 {name=l23 sig_type=std_logic lab=VCON}
 C {devices/lab_pin.sym} 500 510 0 1 {name=l24 sig_type=std_logic lab=VDD}
-T {200 fF holds VCON against the kick from starve through the 10 kOhm source} 570 470 0 0 0.2 0.2 {}
+T {200 fF holds VCON, fed through 10 kOhm, against the kick from starve} 570 470 0 0 0.2 0.2 {}
 T {RAMP DETECTOR} 1140 -220 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=Mrampp W=6 L=0.35 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l25 sig_type=std_logic lab=timer}

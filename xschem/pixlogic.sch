@@ -274,7 +274,7 @@ C {devices/lab_pin.sym} 2580 500 0 0 {name=l193 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 2620 500 0 1 {name=l194 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2620 470 0 1 {name=l195 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2620 530 0 1 {name=l196 sig_type=std_logic lab=OUT}
-T {kit inverter and 10 fF, 0.15 ns edges} 2670 490 0 0 0.2 0.2 {}
+T {drives a kit inverter and 10 fF} 2670 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2600 640 0 0 {name=Moutn W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2580 640 0 0 {name=l197 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 2620 640 0 1 {name=l198 sig_type=std_logic lab=VSS}
