@@ -1,6 +1,6 @@
 * Baoqen testbench fixture
 
-* One pixel as the chip uses it: the SPAD on its anode, VCON from a 10 kOhm source, GATE and
+* One pixel as the chip uses it, with the SPAD on its anode, VCON from a 10 kOhm source, GATE and
 * CRST from 500 Ohm drivers, and OUT into 10 fF of wiring and a kit inverter on its own supply.
 .subckt pixel PH VCONSRC GATESRC CRSTSRC VDD VEX HV VDDLOAD
 xdut anode out vcon gate crst VDD VEX 0 frontend

@@ -99,9 +99,14 @@ says so and the part stands in ``signoff/pending``.
      - GATE falling during a reset can cut it short, so DET gives a short low pulse and OUT a second
        pulse or a runt.
      - medium
-     - RESULT_S2
-     - The gated bench, whose stimulus sweeps the fall of GATE from 2 ns to 6 ns after a due photon,
-       at all four corners.
+     - None needed. With GATE falling in 50 ps steps from 0 to 800 ps before DET would fall, every
+       avalanche gives exactly one pulse at all four corners. Once at typical, outside CI, the step
+       was cut to 5 ps around the case that leaves DET the shortest low pulse. DET then dipped for
+       0.27 ns down to nothing, and OUT either ended at the dip with ARMED cleared or stayed high,
+       never rising twice. A latched copy of GATE would move the asynchronous decision into that
+       latch without removing it.
+     - The gatefall bench at every corner (project row gatefall), and the gated bench, whose
+       stimulus puts GATE's fall 2 ns to 6 ns after a due photon.
    * - S3
      - Rows that the specification sets on the extracted layout can be met on the schematic alone,
        because the configuration of kind models simulates the schematic.
