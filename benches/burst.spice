@@ -1,16 +1,8 @@
 * Baoqen burst: photon burst, free-running, VCON 0.2 V
 
-.include $ROOT/spice/frontend.spice
-.include $ROOT/benches/spad.spice
 .include $ROOT/benches/fixture.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/supplies.spice
 .include $ROOT/tests/cases/burst.spice
-
-* SUPPLIES
-vsupply_vdd vdd 0 {vdd}
-vsupply_vex vex 0 {vex}
-vsupply_hv hv 0 {25 + vex}
-vsupply_load vddload 0 {vdd}
 
 * STIMULUS
 vvcon vcon_src 0 0.2

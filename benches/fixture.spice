@@ -1,5 +1,9 @@
 * Baoqen testbench fixture
 
+.include $ROOT/spice/frontend.spice
+.include $ROOT/benches/spad.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
 * One pixel as the chip uses it, with the SPAD on its anode, VCON from a 10 kOhm source, GATE and
 * CRST from 500 Ohm drivers, and OUT into 10 fF of wiring and a kit inverter on its own supply.
 .subckt pixel PH VCONSRC GATESRC CRSTSRC VDD VEX HV VDDLOAD

@@ -1,9 +1,6 @@
 * Baoqen startup: both ramp orders, each early latch started in both states
 
-.include $ROOT/spice/frontend.spice
-.include $ROOT/benches/spad.spice
 .include $ROOT/benches/fixture.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * STIMULUS
 * The rail that comes first is up at time zero, the other ramps from 100 ns to 1.1 us, and GATE

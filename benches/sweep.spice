@@ -1,15 +1,7 @@
 * Baoqen sweep: dead time against VCON, one photon at each of five settings
 
-.include $ROOT/spice/frontend.spice
-.include $ROOT/benches/spad.spice
 .include $ROOT/benches/fixture.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-
-* SUPPLIES
-vsupply_vdd vdd 0 {vdd}
-vsupply_vex vex 0 {vex}
-vsupply_hv hv 0 {25 + vex}
-vsupply_load vddload 0 {vdd}
+.include $ROOT/benches/supplies.spice
 
 * STIMULUS
 vgate gate_src 0 {vdd}
