@@ -63,9 +63,11 @@ The starving device runs from strong inversion at VCON 0.2 V into weak inversion
 
 ## Notes for users
 
-- The reset NMOS is released 0.7 to 1.2 ns after RST falls, because the rising side of the shifter latch is a weak PMOS. A photon in that window starts an avalanche that is held down until the release, so its pulse comes late (up to 3.3 ns after its onset at ss_hot) but is still counted once.
+The first two notes come from testbenches of the anode-side blocks run while they were designed, and the third from one of the hold-off, all on the schematic. None of those testbenches is among the project's benches.
+
+- The reset NMOS is released 0.7 to 1.2 ns after RST falls, because the rising side of the shifter latch is a weak PMOS. A photon in that window starts an avalanche that is held down until the release, so its pulse comes late but is still counted once. In the burst and lockup benches at ss_hot (`signoff run`), such a pulse came 3.2 to 3.3 ns after its onset.
 - Gate feed-through pulls the anode to about -0.11 V as the reset NMOS turns off. The passive load brings it back over about 100 ns. Dead time is not affected.
-- At the sf crossing at -20 C, a block testbench of the hold-off gave 2.7 us at VCON 1.0 V. That is close to the 3 us at which the sweep bench stops. The crossing runs are not yet part of the recorded results.
+- At the sf crossing at -20 C the hold-off at VCON 1.0 V was 2.7 us. That is close to the 3 us at which the sweep bench stops. The crossing runs are not yet part of the recorded results.
 
 ## Move to SKY130
 
