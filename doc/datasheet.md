@@ -39,6 +39,8 @@ Either supply may come up first. While VDD is missing, a detector on VEX (NOVDD)
 
 ## Blocks
 
+The reasons below are the design targets of each block. The figures in them (trip point, load current, spread, DET to OUT) come from testbenches of the blocks on the schematic, run while they were designed, and not from the project's benches.
+
 | Block | Main devices | Reason |
 |---|---|---|
 | pquench | nfet_g5v0d10v5 W 0.42 L 10, gate on VDD | under 5 uA at ANODE = VEX at ff_hot |
@@ -46,7 +48,7 @@ Either supply may come up first. While VDD is missing, a detector on VEX (NOVDD)
 | sense | VEX inverter P 1.5 / N 2, VDD NOR with the VEX-absent and NOVDD pull-downs | trip near 0.4 VEX |
 | holdoff | starving pfet_01v8_lvt W 2 L 4, 3 x 3 um MIM timing capacitor, lvt ramp detector, 10 x 10 um MIM from VCON to VDD | 8 um2 of starving gate for matching, spread from slow to ff_hot held to 2 times |
 | resetdrv | two VDD-to-VEX shifters, reset nfet_g5v0d10v5 W 12 (2 fingers), gate-OFF pull-down W 2, VDD-absent detector | reset holds the anode 0.2 V below the trip against a full avalanche and the quench PMOS |
-| pixlogic | thin-oxide static CMOS: ARMED latch, REQ flop with clear on DET low, RST and OUT gates | DET to OUT about 0.1 ns |
+| pixlogic | thin-oxide static CMOS: ARMED latch, REQ flop with clear on DET low, RST and OUT gates | DET to OUT about 0.1 ns at tt |
 
 ## Dead time against VCON
 
@@ -77,4 +79,4 @@ Baoqen takes its front end and its three modes from J. Liu, W. Jiang, S. Kumar a
 - The excess bias is set by VEX (3.0 to 3.6 V) on g5v0d10v5 devices, while logic and the hold-off stay on 1.8 V. Level shifters carry RST and GOFF to VEX.
 - The reference's hold-off is a voltage-controlled inverter and a Schmitt trigger after a fixed 0.8 ns delay. Baoqen's is a current-starved inverter with a pfet_01v8_lvt starving device and a MIM capacitor, and the reset is self-timed by DET instead of a fixed delay.
 - The reference adds two transistors in the cathode path for each of the clock-driven and time-gated modes. Baoqen keeps one circuit for all three modes and selects them with GATE and CRST in the pixel logic (REQ, ARMED and the gate-OFF pull-down on QG).
-- The reference reports 2.6 ns of dead time at VCON 0 V and 10 ns at 0.7 V after layout. Baoqen's VCON range is 0.2 to 1.0 V, with 3.95 ns at 0.2 V at typical on the schematic.
+- The reference reports 2.6 ns of dead time at VCON 0 V and 10 ns at 0.7 V after layout. Baoqen's VCON range is 0.2 to 1.0 V, with 3.95 ns at 0.2 V at typical on the schematic (event bench, `signoff run signoff/baoqen.toml`).
