@@ -12,8 +12,9 @@ vcrst crst_src 0 0
 xpix ph vcon_src gate_src crst_src vdd vex hv vddload pixel
 
 * The loop of the quench PMOS and the sense inverter has a metastable operating point, so the
-* run starts from the idle state.
-.ic v(xpix.anode)=0 v(xpix.xdut.qg)={vex}
+* operating point is steered to the idle state. An .ic would force the anode and let go of it at
+* time zero, where the first step can fail.
+.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex}
 
 .csparam tstop_run={tstop}
 .control

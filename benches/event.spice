@@ -12,29 +12,22 @@ vph ph 0 pulse(0 1 5n 20p 20p 100p 1)
 xpix ph vcon_src gate_src crst_src vdd vex hv vddload pixel
 
 * The loop of the quench PMOS and the sense inverter has a metastable operating point, so the
-* run starts from the idle state.
-.ic v(xpix.anode)=0 v(xpix.xdut.qg)={vex}
+* operating point is steered to the idle state. An .ic would force the anode and let go of it at
+* time zero, where the first step can fail.
+.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex}
 
 .control
 set num_threads=1
 tran 1p 40n 0 20p
 
-* THRESHOLDS
-let half_vdd = v(vdd)[0] / 2
-let armed_level = 0.05 * v(vex)[0]
 let iav = i(v.xpix.xspad.vbranch)
-
-meas tran t_onset when iav=100u rise=1
-meas tran t_out when v(xpix.out)=$&half_vdd rise=1
-meas tran t_reset when v(xpix.xdut.rst)=$&half_vdd rise=1
-meas tran t_armed when v(xpix.anode)=$&armed_level fall=1 td=$&t_onset
-
-let onset_ns = (t_out - t_onset) * 1e9
-let recover_ns = (t_armed - t_reset) * 1e9
-let tdead_ns = (t_armed - t_onset) * 1e9
-echo "onset_ns = $&onset_ns"
-echo "recover_ns = $&recover_ns"
-echo "tdead_ns = $&tdead_ns"
+let anode = v(xpix.anode)
+let rstx = v(xpix.xdut.rstx)
+let out = v(xpix.out)
+let rst = v(xpix.xdut.rst)
+set wr_singlescale
+set wr_vecnames
+wrdata event.dat iav anode rstx out rst vdd vex
 quit
 .endc
 .end

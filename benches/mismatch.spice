@@ -12,19 +12,20 @@ vph ph 0 pulse(0 1 5n 20p 20p 100p 1)
 xpix ph vcon_src gate_src crst_src vdd vex hv vddload pixel
 
 * The loop of the quench PMOS and the sense inverter has a metastable operating point, so the
-* run starts from the idle state.
-.ic v(xpix.anode)=0 v(xpix.xdut.qg)={vex}
+* operating point is steered to the idle state. An .ic would force the anode and let go of it at
+* time zero, where the first step can fail.
+.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex}
 
 .control
 set num_threads=1
 tran 1p 60n 0 20p
 
-let armed_level = 0.05 * v(vex)[0]
 let iav = i(v.xpix.xspad.vbranch)
-meas tran t_onset when iav=100u rise=1
-meas tran t_armed when v(xpix.anode)=$&armed_level fall=1 td=$&t_onset
-let tdead_ns = (t_armed - t_onset) * 1e9
-echo "tdead_ns = $&tdead_ns"
+let anode = v(xpix.anode)
+let rstx = v(xpix.xdut.rstx)
+set wr_singlescale
+set wr_vecnames
+wrdata mismatch.dat iav anode rstx vex
 quit
 .endc
 .end

@@ -12,20 +12,26 @@ HOLDOFF_FRACTION = 0.95     # of VEX
 MISSING_FRACTION = 0.10     # of the largest supply value in the record
 LEAKAGE_LIMIT = 10e-6       # A
 
-# An avalanche that starts while the reset holds the anode down shows only once the reset lets
-# go, so its pulse may come as late as the reset recovery (3 ns) plus the onset (1.5 ns) limits.
-MATCH_WINDOW = 4.5 * NS
+RELEASED_FRACTION = 0.20    # of VEX, on the reset NMOS gate
+
+# An avalanche that starts while the reset still holds an armed anode shows only once the reset
+# lets go, so its pulse may come as late as the release (0.5 ns) plus the onset (1.5 ns) limits.
+MATCH_WINDOW = 2.0 * NS
 AVALANCHE_WINDOW = 0.3 * NS
 REARM_WINDOW = 3 * NS
-GATE_MARGIN = 1 * NS
+# A photon is due only if GATE falls at least the release lag plus the slow onset-to-DET time
+# after it.
+GATE_MARGIN = 1.5 * NS
 DECIDED_AFTER = 1.5 * NS
 LEAKAGE_WINDOW = 10 * NS
+PRESET_PREFIX = "want_"
+PRESET_TOLERANCE = 0.10     # of the larger supply
 
 COUNT_COLUMNS = ["time", "out", "iav", "ph", "anode", "vdd", "vex"]
 COLUMNS = {
     "burst": COUNT_COLUMNS,
     "clocked": COUNT_COLUMNS + ["crst", "gate"],
-    "gated": ["time", "out", "iav", "ph", "anode", "gate", "vdd", "vex"],
+    "gated": ["time", "out", "iav", "ph", "anode", "rstx", "gate", "vdd", "vex"],
     "startup": COUNT_COLUMNS + ["ivex", "ihv"],
     "power": COUNT_COLUMNS + ["ivdd", "ivex"],
 }
@@ -38,7 +44,7 @@ class InputError(Exception):
 # RECORD
 
 class Record:
-    def __init__(self, path, required):
+    def __init__(self, path, required, presets=False):
         self.name = Path(path).name
         try:
             lines = Path(path).read_text().splitlines()
@@ -51,6 +57,12 @@ class Record:
         header = numbered[0][1]
         if len(set(header)) != len(header):
             raise InputError(f"{path}: repeated column name in the header")
+        if presets:
+            # a column want_NODE holds the value that NODE was preset to
+            wanted = [name for name in header if name.startswith(PRESET_PREFIX)]
+            if not wanted:
+                raise InputError(f"{path}: no preset column")
+            required = list(required) + wanted + [name[len(PRESET_PREFIX):] for name in wanted]
         missing = [name for name in required if name not in header]
         if missing:
             raise InputError(f"{path}: missing column {', '.join(missing)}")
@@ -142,6 +154,10 @@ def armed(record, time):
     if vex < MISSING_FRACTION * record.largest("vex"):
         return False
     return record.at(record["anode"], time) < ARMED_FRACTION * vex
+
+
+def released(record, time):
+    return record.at(record["rstx"], time) < RELEASED_FRACTION * record.at(record["vex"], time)
 
 
 def gate_on(record, time):
@@ -262,6 +278,22 @@ def leakage_complaints(record):
     return []
 
 
+# On a flat extracted netlist an .ic on a node name that no longer exists is ignored with a
+# warning, so every preset node must read its preset value at time zero.
+def preset_complaints(record):
+    complaints = []
+    tolerance = PRESET_TOLERANCE * max(record.largest("vdd"), record.largest("vex"))
+    for column in record.columns:
+        if not column.startswith(PRESET_PREFIX):
+            continue
+        node = column[len(PRESET_PREFIX):]
+        wanted, found = record[column][0], record[node][0]
+        if abs(found - wanted) > tolerance:
+            complaints.append(f"{node} in {record.name} starts at {found:.3f} V, not at its "
+                              f"preset {wanted:.3f} V")
+    return complaints
+
+
 def integral(record, values, start, stop):
     points = [(start, record.at(values, start))]
     points += [(time, value) for time, value in zip(record.time, values) if start < time < stop]
@@ -277,7 +309,8 @@ def energy(record, start, stop):
 
 # A photon in gate-ON that finds the anode still high (a hold-off, or the reset after gate-ON)
 # may start an avalanche as the anode falls. Its pulse is then a true count, so it is allowed
-# but not required. Without an avalanche it is forbidden like a photon in gate-OFF.
+# but not required. Without an avalanche it is forbidden like a photon in gate-OFF. A photon on
+# an armed anode that the reset still holds is seen only at the release, so it is optional too.
 def classify(record):
     falls = gate_falls(record)
     avalanche_times = onsets(record)
@@ -286,8 +319,10 @@ def classify(record):
         following = next((fall for fall in falls if fall > time), math.inf)
         if not gate_on(record, time):
             kind = "forbidden"
-        elif armed(record, time):
+        elif armed(record, time) and released(record, time):
             kind = "due" if following - time >= GATE_MARGIN else "optional"
+        elif armed(record, time):
+            kind = "optional"
         elif any(abs(onset - time) <= AVALANCHE_WINDOW for onset in avalanche_times):
             kind = "optional"
         else:
@@ -310,7 +345,7 @@ def run_counting(bench, records):
             complaints += rearm_complaints(record)
     if bench == "startup":
         for record in records:
-            complaints += leakage_complaints(record)
+            complaints += preset_complaints(record) + leakage_complaints(record)
 
     figures = dict(totals)
     if complaints:
@@ -376,7 +411,7 @@ def main(arguments):
               file=sys.stderr)
         return 2
     try:
-        records = [Record(path, COLUMNS[bench]) for path in paths]
+        records = [Record(path, COLUMNS[bench], presets=bench == "startup") for path in paths]
     except InputError as error:
         print(f"pulses.py: {error}", file=sys.stderr)
         return 2

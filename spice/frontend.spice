@@ -1,16 +1,19 @@
 * Baoqen front end
 
+* The latch nodes that the start-up bench presets (armed, req, primed, rstxb, goffx) and the
+* reset NMOS gate (rstx) are brought to this level, so that they keep their names in the flat
+* extracted netlist.
 .subckt frontend ANODE OUT VCON GATE CRST VDD VEX VSS
 
 * ANODE SIDE
 xpquench ANODE VDD VSS pquench
 xaquench ANODE QG VEX aquench
 xsense ANODE QG DET NOVDD VEX VDD VSS sense
-xresetdrv RST GOFF ANODE QG NOVDD VDD VEX VSS resetdrv
+xresetdrv RST DET GOFF ANODE QG NOVDD VDD VEX VSS rstx goffx rstxb resetdrv
 
 * TIMING AND LOGIC
 xholdoff DET VCON HOLD VDD VSS holdoff
-xpixlogic DET HOLD CRST GATE RST GOFF OUT VDD VSS pixlogic
+xpixlogic DET HOLD CRST GATE RST GOFF OUT VDD VSS armed req primed pixlogic
 
 * ESTIMATED WIRE LOADS
 * Removed net by net once the front end is drawn and extracted.
@@ -21,5 +24,6 @@ cwire_hold HOLD VSS 2f
 cwire_rst RST VSS 3f
 cwire_goff GOFF VSS 3f
 cwire_novdd NOVDD VSS 2f
+cwire_rstx rstx VSS 2f
 
 .ends frontend

@@ -7,8 +7,9 @@ from pathlib import Path
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "pulses.py"
 
-BASELINE = {"out": 0.0, "iav": 0.0, "ph": 0.0, "anode": 0.0, "gate": 1.8, "crst": 0.0,
-            "vdd": 1.8, "vex": 3.3, "ivdd": 0.0, "ivex": 0.0, "ihv": 0.0}
+BASELINE = {"out": 0.0, "iav": 0.0, "ph": 0.0, "anode": 0.0, "rstx": 0.0, "gate": 1.8, "crst": 0.0,
+            "vdd": 1.8, "vex": 3.3, "ivdd": 0.0, "ivex": 0.0, "ihv": 0.0,
+            "armed": 0.0, "want_armed": 0.0}
 ALL_COLUMNS = list(BASELINE)
 
 
@@ -133,8 +134,8 @@ class BurstTest(PulsesTestCase):
         self.assertEqual(figures["count_error"], 2)
 
     def test_match_window(self):
-        inside = Waveforms().photon(9.98).avalanche(10.0).pulse(14.0)
-        outside = Waveforms().photon(9.98).avalanche(10.0).pulse(15.0)
+        inside = Waveforms().photon(9.98).avalanche(10.0).pulse(11.9)
+        outside = Waveforms().photon(9.98).avalanche(10.0).pulse(12.2)
         self.assertEqual(self.figures("burst", inside)["count_error"], 0)
         self.assertEqual(self.figures("burst", outside)["count_error"], 2)
 
@@ -240,6 +241,23 @@ class PremiseTest(PulsesTestCase):
         figures, output = self.assertFails("startup", self.save(longer), code=1)
         self.assertIn("ivex averages", output)
 
+    def test_startup_preset_held(self):
+        waveforms = self.ramped("vdd", "ihv", 0.0).trapezoid("armed", 0.0, 0.0, 5.0, 6.0, 0.1)
+        self.assertEqual(self.figures("startup", waveforms)["count_error"], 0)
+
+    def test_startup_preset_ignored(self):
+        for start in (1.8, -0.5):
+            with self.subTest(start=start):
+                waveforms = Waveforms(armed=start)
+                figures, output = self.assertFails("startup", self.save(waveforms), code=1)
+                self.assertNotIn("count_error", figures)
+                self.assertIn("armed", output)
+
+    def test_startup_without_preset_column(self):
+        columns = [name for name in ALL_COLUMNS if name != "want_armed"]
+        figures, _ = self.assertFails("startup", self.save(counted(10.0), columns), code=2)
+        self.assertEqual(figures, {})
+
     def test_startup_out_high_as_vdd_arrives(self):
         waveforms = Waveforms(vdd=0.0, out=0.0)
         waveforms.trapezoid("vdd", 0.0, 10.0, 100.0, 100.0, 1.8)
@@ -309,10 +327,26 @@ class GatedTest(PulsesTestCase):
         return waveforms
 
     def test_classification_at_the_fall(self):
-        waveforms = self.windows().photon(48.5).pulse(49.1).photon(149.5).photon(250.3)
+        waveforms = self.windows().photon(48.4).pulse(49.0).photon(149.5).photon(250.3)
         figures = self.figures("gated", waveforms)
         self.assertEqual(figures, {"due": 1, "optional": 1, "forbidden": 1, "pulses": 1,
                                    "false_pulses": 0})
+
+    def test_margin_is_one_and_a_half_ns(self):
+        figures = self.figures("gated", self.windows().photon(48.7).photon(148.3).pulse(148.9))
+        self.assertEqual((figures["due"], figures["optional"], figures["false_pulses"]),
+                         (1, 1, 0))
+
+    def test_photon_before_release_is_optional(self):
+        waveforms = self.windows().trapezoid("rstx", 19.0, 19.1, 20.2, 20.3, 3.3).photon(20.0)
+        figures = self.figures("gated", waveforms)
+        self.assertEqual((figures["due"], figures["optional"], figures["false_pulses"]),
+                         (0, 1, 0))
+
+    def test_photon_after_release_is_due(self):
+        waveforms = self.windows().trapezoid("rstx", 19.0, 19.1, 19.7, 19.8, 3.3).photon(20.0)
+        figures = self.figures("gated", waveforms)
+        self.assertEqual((figures["due"], figures["false_pulses"]), (1, 1))
 
     def test_optional_photon_may_pulse(self):
         waveforms = self.windows().photon(149.5).pulse(150.1)
@@ -323,7 +357,7 @@ class GatedTest(PulsesTestCase):
         self.assertEqual(self.figures("gated", waveforms)["false_pulses"], 1)
 
     def test_due_photon_must_pulse(self):
-        waveforms = self.windows().photon(48.5).photon(120.0).pulse(120.6)
+        waveforms = self.windows().photon(48.4).photon(120.0).pulse(120.6)
         self.assertEqual(self.figures("gated", waveforms)["false_pulses"], 1)
 
     def test_photon_before_rearm_is_forbidden(self):
@@ -333,7 +367,7 @@ class GatedTest(PulsesTestCase):
 
     def test_photon_before_rearm_with_avalanche_may_pulse(self):
         waveforms = self.windows().trapezoid("anode", 99.0, 99.0, 100.6, 100.7, 3.3)
-        waveforms.photon(100.5).avalanche(100.55).pulse(102.9)
+        waveforms.photon(100.5).avalanche(100.55).pulse(102.4)
         figures = self.figures("gated", waveforms)
         self.assertEqual((figures["optional"], figures["false_pulses"]), (1, 0))
 

@@ -14,13 +14,12 @@ C {devices/opin.sym} -400 -190 0 0 {name=p7 lab=OUT}
 C {devices/iopin.sym} -400 -160 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -400 -130 0 0 {name=p9 lab=VSS}
 T {INPUT INVERTERS} -60 -220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mdetbp W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=Mdetbp W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l1 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l4 sig_type=std_logic lab=detb}
-T {small to keep DET light} 70 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdetbn W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mdetbn W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 100 0 0 {name=l5 sig_type=std_logic lab=DET}
 C {devices/lab_pin.sym} 20 100 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l7 sig_type=std_logic lab=detb}
@@ -122,7 +121,7 @@ C {devices/lab_pin.sym} 1220 750 0 1 {name=l79 sig_type=std_logic lab=armedb}
 C {devices/lab_pin.sym} 1220 810 0 1 {name=l80 sig_type=std_logic lab=VSS}
 T {REQ MASTER} -60 1180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=Mprimedp1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1300 0 0 {name=l81 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l81 sig_type=std_logic lab=detl}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l82 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l83 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 1330 0 1 {name=l84 sig_type=std_logic lab=primedb}
@@ -138,7 +137,7 @@ C {devices/lab_pin.sym} 420 1440 0 1 {name=l90 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 420 1410 0 1 {name=l91 sig_type=std_logic lab=primed_pu}
 C {devices/lab_pin.sym} 420 1470 0 1 {name=l92 sig_type=std_logic lab=primedb}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1580 0 0 {name=Mprimedn1 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 1580 0 0 {name=l93 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} -20 1580 0 0 {name=l93 sig_type=std_logic lab=detl}
 C {devices/lab_pin.sym} 20 1580 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 1550 0 1 {name=l95 sig_type=std_logic lab=primedb}
 C {devices/lab_pin.sym} 20 1610 0 1 {name=l96 sig_type=std_logic lab=primed_pd}
@@ -164,7 +163,7 @@ C {devices/lab_pin.sym} 820 1550 0 1 {name=l111 sig_type=std_logic lab=primed}
 C {devices/lab_pin.sym} 820 1610 0 1 {name=l112 sig_type=std_logic lab=VSS}
 T {REQ SLAVE} -60 1980 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2100 0 0 {name=Mreqp1 W=2.5 L=0.15 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 2100 0 0 {name=l113 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} -20 2100 0 0 {name=l113 sig_type=std_logic lab=detl}
 C {devices/lab_pin.sym} 20 2100 0 1 {name=l114 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 2070 0 1 {name=l115 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 2130 0 1 {name=l116 sig_type=std_logic lab=reqb}
@@ -201,7 +200,7 @@ C {devices/lab_pin.sym} 420 2520 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 2490 0 1 {name=l139 sig_type=std_logic lab=reqb}
 C {devices/lab_pin.sym} 420 2550 0 1 {name=l140 sig_type=std_logic lab=req_pd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2660 0 0 {name=Mreqn1 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} -20 2660 0 0 {name=l141 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} -20 2660 0 0 {name=l141 sig_type=std_logic lab=detl}
 C {devices/lab_pin.sym} 20 2660 0 1 {name=l142 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 2630 0 1 {name=l143 sig_type=std_logic lab=req_pd}
 C {devices/lab_pin.sym} 20 2690 0 1 {name=l144 sig_type=std_logic lab=VSS}
@@ -280,3 +279,18 @@ C {devices/lab_pin.sym} 2580 640 0 0 {name=l197 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 2620 640 0 1 {name=l198 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 610 0 1 {name=l199 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2620 670 0 1 {name=l200 sig_type=std_logic lab=VSS}
+T {detb also drives detl} 70 -110 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=Mdetlp W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3180 -100 0 0 {name=l2000 sig_type=std_logic lab=detb}
+C {devices/lab_pin.sym} 3220 -100 0 1 {name=l2001 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3220 -130 0 1 {name=l2002 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3220 -70 0 1 {name=l2003 sig_type=std_logic lab=detl}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 100 0 0 {name=Mdetln W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3180 100 0 0 {name=l2004 sig_type=std_logic lab=detb}
+C {devices/lab_pin.sym} 3220 100 0 1 {name=l2005 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3220 70 0 1 {name=l2006 sig_type=std_logic lab=detl}
+C {devices/lab_pin.sym} 3220 130 0 1 {name=l2007 sig_type=std_logic lab=VSS}
+T {DET for the REQ flop, kept off the DET net} 3310 -110 0 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 -100 0 0 {name=p10 lab=armed}
+C {devices/iopin.sym} -400 -70 0 0 {name=p11 lab=req}
+C {devices/iopin.sym} -400 -40 0 0 {name=p12 lab=primed}

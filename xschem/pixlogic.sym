@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 -80 100 80 100 {}
-L 4 -80 -20 -80 100 {}
-L 4 80 -20 80 100 {}
+L 4 -80 140 80 140 {}
+L 4 -80 -20 -80 140 {}
+L 4 80 -20 80 140 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=DET dir=in}
 T {DET} -75 -6 0 0 0.2 0.2 {}
@@ -38,5 +38,14 @@ T {VDD} 75 54 0 1 0.2 0.2 {}
 L 4 80 80 100 80 {}
 B 5 97.5 77.5 102.5 82.5 {name=VSS dir=inout}
 T {VSS} 75 74 0 1 0.2 0.2 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=armed dir=inout}
+T {armed} -75 74 0 0 0.2 0.2 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=req dir=inout}
+T {req} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=primed dir=inout}
+T {primed} -75 114 0 0 0.2 0.2 {}
 T {@symname} -70 -50 0 0 0.25 0.25 {}
-T {@name} -70 105 0 0 0.2 0.2 {}
+T {@name} -70 145 0 0 0.2 0.2 {}

@@ -12,92 +12,47 @@ C {devices/opin.sym} -400 -80 0 0 {name=p5 lab=NOVDD}
 C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=VEX}
 C {devices/iopin.sym} -400 10 0 0 {name=p8 lab=VSS}
-T {RST INPUT INVERTER} -60 -240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPRSTB W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPRSTB W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -160 0 0 {name=l1 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 20 -160 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -190 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l4 sig_type=std_logic lab=rstb}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MNRSTB W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MNRSTB W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -40 0 0 {name=l5 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l7 sig_type=std_logic lab=rstb}
-C {devices/lab_pin.sym} 20 -10 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 -10 0 1 {name=l8 sig_type=std_logic lab=rstbdn}
 T {RST LEVEL SHIFTER} 340 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -190 0 0 {name=MPRSTXB W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -190 0 0 {name=MPRSTXB W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -190 0 0 {name=l9 sig_type=std_logic lab=rstx}
 C {devices/lab_pin.sym} 420 -190 0 1 {name=l10 sig_type=std_logic lab=VEX}
-C {devices/lab_pin.sym} 420 -220 0 1 {name=l11 sig_type=std_logic lab=VEX}
+C {devices/lab_pin.sym} 420 -220 0 1 {name=l11 sig_type=std_logic lab=rstxbup}
 C {devices/lab_pin.sym} 420 -160 0 1 {name=l12 sig_type=std_logic lab=rstxb}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -190 0 0 {name=MPRSTX W=0.42 L=1 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -190 0 0 {name=MPRSTX W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -190 0 0 {name=l13 sig_type=std_logic lab=rstxb}
 C {devices/lab_pin.sym} 720 -190 0 1 {name=l14 sig_type=std_logic lab=VEX}
-C {devices/lab_pin.sym} 720 -220 0 1 {name=l15 sig_type=std_logic lab=VEX}
+C {devices/lab_pin.sym} 720 -220 0 1 {name=l15 sig_type=std_logic lab=rstxup}
 C {devices/lab_pin.sym} 720 -160 0 1 {name=l16 sig_type=std_logic lab=rstx}
-T {weak, flips at ss_cold} 810 -210 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -70 0 0 {name=MNRSTXB W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -70 0 0 {name=MNRSTXB W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -70 0 0 {name=l17 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l19 sig_type=std_logic lab=rstxb}
 C {devices/lab_pin.sym} 420 -40 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {beats latch at VDD 1.62 V} 510 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -70 0 0 {name=MNRSTX W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -70 0 0 {name=MNRSTX W=10 L=0.5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -70 0 0 {name=l21 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l23 sig_type=std_logic lab=rstx}
 C {devices/lab_pin.sym} 720 -40 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -70 0 0 {name=MNRSTPRESET W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -70 0 0 {name=MNRSTPRESET W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -70 0 0 {name=l25 sig_type=std_logic lab=NOVDD}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l27 sig_type=std_logic lab=rstx}
 C {devices/lab_pin.sym} 1020 -40 0 1 {name=l28 sig_type=std_logic lab=VSS}
 T {clears the latch while VDD is missing} 1110 -90 0 0 0.25 0.25 {}
-T {RESET GATE BUFFER} 1240 -240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -160 0 0 {name=MPRSTA W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -160 0 0 {name=l29 sig_type=std_logic lab=rstxb}
-C {devices/lab_pin.sym} 1320 -160 0 1 {name=l30 sig_type=std_logic lab=VEX}
-C {devices/lab_pin.sym} 1320 -190 0 1 {name=l31 sig_type=std_logic lab=VEX}
-C {devices/lab_pin.sym} 1320 -130 0 1 {name=l32 sig_type=std_logic lab=rsta}
-T {light load on the latch} 1410 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 -40 0 0 {name=MNRSTA W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 -40 0 0 {name=l33 sig_type=std_logic lab=rstxb}
-C {devices/lab_pin.sym} 1320 -40 0 1 {name=l34 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 -70 0 1 {name=l35 sig_type=std_logic lab=rsta}
-C {devices/lab_pin.sym} 1320 -10 0 1 {name=l36 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 140 0 0 {name=MPRGB W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 140 0 0 {name=l37 sig_type=std_logic lab=rsta}
-C {devices/lab_pin.sym} 1320 140 0 1 {name=l38 sig_type=std_logic lab=VEX}
-C {devices/lab_pin.sym} 1320 110 0 1 {name=l39 sig_type=std_logic lab=VEX}
-C {devices/lab_pin.sym} 1320 170 0 1 {name=l40 sig_type=std_logic lab=rgb}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 140 0 0 {name=MPRGBVDD W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 140 0 0 {name=l41 sig_type=std_logic lab=novddb}
-C {devices/lab_pin.sym} 1620 140 0 1 {name=l42 sig_type=std_logic lab=VEX}
-C {devices/lab_pin.sym} 1620 110 0 1 {name=l43 sig_type=std_logic lab=VEX}
-C {devices/lab_pin.sym} 1620 170 0 1 {name=l44 sig_type=std_logic lab=rgb}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 260 0 0 {name=MNRGB W=1.5 L=0.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 260 0 0 {name=l45 sig_type=std_logic lab=rsta}
-C {devices/lab_pin.sym} 1320 260 0 1 {name=l46 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 230 0 1 {name=l47 sig_type=std_logic lab=rgb}
-C {devices/lab_pin.sym} 1320 290 0 1 {name=l48 sig_type=std_logic lab=rgbdn}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 350 0 0 {name=MNRGBVDD W=1.5 L=0.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1280 350 0 0 {name=l49 sig_type=std_logic lab=novddb}
-C {devices/lab_pin.sym} 1320 350 0 1 {name=l50 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1320 320 0 1 {name=l51 sig_type=std_logic lab=rgbdn}
-C {devices/lab_pin.sym} 1320 380 0 1 {name=l52 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 -160 0 0 {name=MPRG W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -160 0 0 {name=l53 sig_type=std_logic lab=rgb}
-C {devices/lab_pin.sym} 1620 -160 0 1 {name=l54 sig_type=std_logic lab=VEX}
-C {devices/lab_pin.sym} 1620 -190 0 1 {name=l55 sig_type=std_logic lab=VEX}
-C {devices/lab_pin.sym} 1620 -130 0 1 {name=l56 sig_type=std_logic lab=rg}
-T {drives the reset NMOS gate} 1710 -180 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 -40 0 0 {name=MNRG W=2.5 L=0.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1580 -40 0 0 {name=l57 sig_type=std_logic lab=rgb}
-C {devices/lab_pin.sym} 1620 -40 0 1 {name=l58 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1620 -70 0 1 {name=l59 sig_type=std_logic lab=rg}
-C {devices/lab_pin.sym} 1620 -10 0 1 {name=l60 sig_type=std_logic lab=VSS}
 T {RESET NMOS} 1840 -240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 80 0 0 {name=MNRESET W=12 L=0.5 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1880 80 0 0 {name=l61 sig_type=std_logic lab=rg}
+C {devices/lab_pin.sym} 1880 80 0 0 {name=l61 sig_type=std_logic lab=rstx}
 C {devices/lab_pin.sym} 1920 80 0 1 {name=l62 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 50 0 1 {name=l63 sig_type=std_logic lab=ANODE}
 C {devices/lab_pin.sym} 1920 110 0 1 {name=l64 sig_type=std_logic lab=VSS}
@@ -208,3 +163,31 @@ C {devices/lab_pin.sym} 780 1300 0 0 {name=l135 sig_type=std_logic lab=novddb}
 C {devices/lab_pin.sym} 820 1300 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 1270 0 1 {name=l137 sig_type=std_logic lab=NOVDD}
 C {devices/lab_pin.sym} 820 1330 0 1 {name=l138 sig_type=std_logic lab=VSS}
+C {devices/ipin.sym} -400 40 0 0 {name=p9 lab=DET}
+T {RST AND DET NAND} -60 -240 0 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -160 0 0 {name=MPRSTB2 W=6 L=0.15 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -160 0 0 {name=l1000 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 2420 -160 0 1 {name=l1001 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 -190 0 1 {name=l1002 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2420 -130 0 1 {name=l1003 sig_type=std_logic lab=rstb}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 -40 0 0 {name=MNRSTB2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -40 0 0 {name=l1004 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 2420 -40 0 1 {name=l1005 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2420 -70 0 1 {name=l1006 sig_type=std_logic lab=rstbdn}
+C {devices/lab_pin.sym} 2420 -10 0 1 {name=l1007 sig_type=std_logic lab=VSS}
+T {DET falling releases the reset in one stage} 2510 -180 0 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -160 0 0 {name=MPRSTXB2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 -160 0 0 {name=l1008 sig_type=std_logic lab=RST}
+C {devices/lab_pin.sym} 2720 -160 0 1 {name=l1009 sig_type=std_logic lab=VEX}
+C {devices/lab_pin.sym} 2720 -190 0 1 {name=l1010 sig_type=std_logic lab=VEX}
+C {devices/lab_pin.sym} 2720 -130 0 1 {name=l1011 sig_type=std_logic lab=rstxbup}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -40 0 0 {name=MPRSTX2 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 2680 -40 0 0 {name=l1012 sig_type=std_logic lab=rstb}
+C {devices/lab_pin.sym} 2720 -40 0 1 {name=l1013 sig_type=std_logic lab=VEX}
+C {devices/lab_pin.sym} 2720 -70 0 1 {name=l1014 sig_type=std_logic lab=VEX}
+C {devices/lab_pin.sym} 2720 -10 0 1 {name=l1015 sig_type=std_logic lab=rstxup}
+T {input-gated pull-ups: each NMOS fights a starved PMOS} 2810 -180 0 0 0 0.25 0.25 {}
+T {drives the reset NMOS gate directly} 810 -210 0 0 0 0.25 0.25 {}
+C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=rstx}
+C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=goffx}
+C {devices/iopin.sym} -400 130 0 0 {name=p12 lab=rstxb}

@@ -12,7 +12,7 @@ C {devices/iopin.sym} -400 -80 0 0 {name=p5 lab=VEX}
 C {devices/iopin.sym} -400 -50 0 0 {name=p6 lab=VDD}
 C {devices/iopin.sym} -400 -20 0 0 {name=p7 lab=VSS}
 T {ANODE INVERTER ON VEX} -60 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -60 0 0 {name=MPSENSE W=1.5 L=0.5 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -60 0 0 {name=MPSENSE W=2.5 L=0.5 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 -60 0 0 {name=l1 sig_type=std_logic lab=ANODE}
 C {devices/lab_pin.sym} 20 -60 0 1 {name=l2 sig_type=std_logic lab=VEX}
 C {devices/lab_pin.sym} 20 -90 0 1 {name=l3 sig_type=std_logic lab=VEX}
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 30 0 1 {name=l7 sig_type=std_logic lab=QG}
 C {devices/lab_pin.sym} 20 90 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {fast QG fall on detection} 110 40 0 0 0.25 0.25 {}
 T {DET NOR ON VDD} 540 -180 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -90 0 0 {name=MPVEXOK W=8 L=0.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 600 -90 0 0 {name=MPVEXOK W=16 L=0.5 nf=1 mult=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 580 -90 0 0 {name=l9 sig_type=std_logic lab=novex}
 C {devices/lab_pin.sym} 620 -90 0 1 {name=l10 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 -120 0 1 {name=l11 sig_type=std_logic lab=VDD}
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 620 0 0 1 {name=l14 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 620 -30 0 1 {name=l15 sig_type=std_logic lab=detup}
 C {devices/lab_pin.sym} 620 30 0 1 {name=l16 sig_type=std_logic lab=DET}
 T {DET rise at 1.62 V} 710 -20 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 120 0 0 {name=MNDET W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 120 0 0 {name=MNDET W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 580 120 0 0 {name=l17 sig_type=std_logic lab=QG}
 C {devices/lab_pin.sym} 620 120 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 620 90 0 1 {name=l19 sig_type=std_logic lab=DET}

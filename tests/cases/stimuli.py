@@ -24,14 +24,14 @@ def pwl(name, node, points):
     return [f"{name} {node} 0 pwl("] + rows + ["+ )"]
 
 
-def photon_source(times):
+def photon_source(times, node="ph"):
     # Each photon crosses 0.5 V at its listed time.
     half = PHOTON_EDGE / 2
     points = [(0, 0)]
     for time in sorted(times):
         points += [(time - half, 0), (time + half, 1),
                    (time + half + PHOTON_HIGH, 1), (time + 3 * half + PHOTON_HIGH, 0)]
-    return pwl("vph", "ph", points)
+    return pwl("vph", node, points)
 
 
 def control_source(name, node, start_level, edges):
@@ -56,17 +56,20 @@ photons = exponential_arrivals(seed=1, count=40, first=10.0, mean_gap=6.0)
 write("burst.spice", photon_source(photons), photons[-1] + 30)
 
 # GATED
-# Every cycle is a 60 ns gate-ON window followed by a 40 ns gate-OFF window.
-# The edge cases sit at separate falls so that each finds the anode armed.
+# The first 100 ns belong to the bench, which puts a photon just after the release that
+# follows the detection at 10 ns and lets GATE fall 1.5 ns after it. Then every cycle is a
+# 60 ns gate-ON window followed by a 40 ns gate-OFF window. The edge cases sit at separate
+# falls so that each finds the anode armed.
+BOUNDARY_CYCLE = 100.0
 ON_WINDOW = 60.0
 OFF_WINDOW = 40.0
 EDGE_CASES = [-1.5, -0.5, +0.3]                                  # due, optional, forbidden
 RESET_SWEEP = [-2.0, -2.5, -3.0, -3.5, -4.0, -4.5, -5.0, -6.0]   # due, GATE falls during the reset
 fall_cases = EDGE_CASES + RESET_SWEEP
-photons = []
+photons = [10.0]
 gate_edges = []
 for cycle, offset in enumerate(fall_cases):
-    rise = cycle * (ON_WINDOW + OFF_WINDOW)
+    rise = BOUNDARY_CYCLE + cycle * (ON_WINDOW + OFF_WINDOW)
     fall = rise + ON_WINDOW
     if cycle > 0:
         gate_edges.append((rise, 1))
@@ -75,10 +78,10 @@ for cycle, offset in enumerate(fall_cases):
     photons.append(fall + offset)
     photons += [fall + 12.0, fall + 28.0]    # forbidden, gate-OFF
     gate_edges.append((fall, 0))
-last_rise = len(fall_cases) * (ON_WINDOW + OFF_WINDOW)
+last_rise = BOUNDARY_CYCLE + len(fall_cases) * (ON_WINDOW + OFF_WINDOW)
 gate_edges.append((last_rise, 1))
 photons += [last_rise + 0.5, last_rise + 20.0]
-lines = photon_source(photons) + control_source("vgate", "gate_unit", 1, gate_edges)
+lines = photon_source(photons, "ph_cases") + control_source("vgate", "gate_unit", 1, gate_edges)
 write("gated.spice", lines, photons[-1] + 30)
 
 # CLOCKED
