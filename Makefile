@@ -2,11 +2,14 @@ CELLS := pquench aquench sense holdoff resetdrv pixlogic
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists test unit spad-test signoff clean
+.PHONY: all netlists lvs-netlist layout test unit spad-test signoff crossings clean
 
-all: netlists
+all: netlists lvs-netlist layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -15,6 +18,23 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; rm -f $@; exit 1; }
+
+# LVS SCHEMATIC
+# One file with the leaf subcircuits and the top, without the estimated wire loads.
+lvs-netlist: build/lvs/frontend.spice
+
+build/lvs/frontend.spice: $(NETLISTS) spice/frontend.spice
+	@mkdir -p build/lvs
+	{ echo "* Baoqen front end for LVS and extraction, written by make from the leaf netlists and spice/frontend.spice"; \
+	  cat $(NETLISTS); sed '/^cwire_/d' spice/frontend.spice; } > $@
+
+# LAYOUT
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/layout/frontend.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $@ || { cat build/layout/magic.log; echo "Magic wrote no GDS"; exit 1; }
 
 # TESTS
 test: all unit spad-test signoff
@@ -32,6 +52,11 @@ signoff: all
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# CROSSING RUNS
+# Run by hand, since make test and CI leave it out.
+crossings: netlists
+	signoff run benches/crossings.toml
 
 clean:
 	rm -rf build

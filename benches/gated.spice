@@ -15,10 +15,10 @@ vph_boundary ph ph_cases pulse(0 {boundary} {t_boundary} 20p 20p 100p 1)
 
 xpix ph vcon_src gate_src crst_src vdd vex hv vddload pixel
 
-* The loop of the quench PMOS and the sense inverter has a metastable operating point, so the
-* operating point is steered to the idle state. An .ic would force the anode and let go of it at
-* time zero, where the first step can fail.
-.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex}
+* The loop of the quench PMOS and the sense inverter, with the hold-off behind it, has a
+* metastable operating point, so the operating point is steered to the idle state. An .ic would
+* force the anode and let go of it at time zero, where the first step can fail.
+.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex} v(xpix.xdut.det)=0 v(xpix.xdut.timer)=0
 
 .csparam tstop_run={tstop}
 .control

@@ -37,6 +37,10 @@ def supply(record, name):
 def cycle(record, suffix=""):
     vex = supply(record, "vex")
     anode, gate = record["anode" + suffix], record["rstx" + suffix]
+    # a run that starts anywhere but idle has no meaningful cycle
+    if anode[0] >= ARMED_FRACTION * vex or gate[0] >= RELEASED_FRACTION * vex:
+        raise InputError(f"{record.name}: the pixel{suffix} is not idle at time zero "
+                         f"(anode {anode[0]:.3f} V, reset gate {gate[0]:.3f} V)")
     onset = crossing(record, record["iav" + suffix], ONSET_CURRENT, True, record.time[0],
                      "the avalanche onset")
     armed = crossing(record, anode, ARMED_FRACTION * vex, False, onset, "the anode arming")

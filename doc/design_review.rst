@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by readers who had no part in it and who were given only
 the requirements and the plan. Findings R1 to R10 came from the first review, S1 to S5 from a second
-reading of the plan. Each row gives the failing case, its severity, the fix or the reason for none, and
+reading of the plan, and L1 to L6 from a review of the first circuit, run at all four corners on the
+schematic, and of the updated plan. Each row gives the failing case, its severity, the fix or the reason for none, and
 the bench or test of this project that covers it. Where the covering part is not built yet, the row
 says so and the part stands in ``signoff/pending``.
 
@@ -71,8 +72,9 @@ says so and the part stands in ``signoff/pending``.
    * - R8
      - A photon just before GATE falls gives a runt or an outcome that changes with the corner.
      - high
-     - Each detection is decided at the rising edge of DET. A photon is due only at least 1 ns
-       before GATE falls, or once the anode has armed again after gate-ON.
+     - Each detection is decided at the rising edge of DET. A photon is due only at least 1.5 ns
+       before GATE falls, and once the anode has armed and the reset has let go after gate-ON
+       (see L3).
      - The gated bench at all four corners, printing the photons due.
    * - R9
      - A pixel that stops arming keeps count_error at zero.
@@ -119,7 +121,7 @@ says so and the part stands in ``signoff/pending``.
      - False and missing pulses cancel in count_error and false_pulses.
      - medium
      - Pulses are matched to avalanches (or to due photons in the gated bench) one by one, and the
-       figure is unmatched pulses plus missed events. A photon in the last 1 ns before GATE falls
+       figure is unmatched pulses plus missed events. A photon in the last 1.5 ns before GATE falls
        may give one pulse or none.
      - ``benches/pulses.py`` and its tests (``tests/test_pulses.py``).
    * - S5
@@ -129,3 +131,51 @@ says so and the part stands in ``signoff/pending``.
      - A clock-driven bench at VCON 1.0 V, whose figure is withheld unless every CRST edge during a
        hold-off arms the anode again within 3 ns.
      - The clocked bench at every corner (project row clocked).
+   * - L1
+     - The reset held the anode for 1.1 to 1.9 ns after it had armed (ss_hot worst), because the
+       release crossed about ten stages and the RST shifter's latch rose through a weak PMOS. A
+       photon in that tail shows only at the release, so a busy pixel cycled slower than the
+       printed dead time (5.2 ns against 3.95 ns at typical).
+     - high
+     - Dead time now ends at the later of the anode armed and the reset NMOS gate below 20% of
+       VEX. The RST shifter's latch node is the reset NMOS gate, its release input is a NAND of
+       RST and DET in the reset driver, and its pull-ups are gated by their own inputs, so the
+       release crosses DET, the NAND and the shifter's NMOS. The pulse matcher's window is back to
+       the onset limit plus 0.5 ns.
+     - The event bench (project row release, at most 0.5 ns, every corner) and the dead-time rows,
+       measured by ``benches/timing.py`` and its tests.
+   * - L2
+     - The reset NMOS's channel charge pulls the anode to about -0.13 V as the reset turns off.
+     - low
+     - Printed and held within 5% of VEX.
+     - The event bench (project row undershoot, at most 5%, every corner).
+   * - L3
+     - In gated mode a photon called due gave no pulse when the reset held its avalanche until
+       after GATE fell.
+     - high
+     - A photon is due only once the reset has let go and at least 1.5 ns before GATE falls. The
+       gated bench puts a photon 0.1 ns after the first release and GATE's fall 1.55 ns after it.
+       The datasheet gives the shortest useful gate-ON window for each clock rate.
+     - The gated bench at every corner, with ``benches/pulses.py`` reading the reset gate.
+   * - L4
+     - An ``.ic`` on a latch node that the flat extracted netlist has renamed is ignored with only a
+       warning, so the startup bench would start its latches anywhere and still print 0.
+     - medium
+     - One node of each latch (armed, req, primed, rstxb, goffx) and the reset NMOS gate (rstx) are
+       nets of the top level, labelled in the layout's top cell, and the startup bench withholds its
+       figure unless every preset node reads its preset at time zero.
+     - The startup bench and its tests in ``tests/test_pulses.py``.
+   * - L5
+     - A model fitted to the arming time alone predicts 29% more counts than the transistors give at
+       4 photons per ns.
+     - high
+     - The model's dead time is the one defined above, and the model bench fits and compares it.
+     - Not built yet: the model bench (row model_agreement), listed in ``signoff/pending``.
+   * - L6
+     - Yosys's write_spice gives kit cells in Liberty pin order without supplies, so the synthesised
+       sequencer cannot be simulated as written.
+     - medium
+     - make connects pins by name against the kit's .subckt lines, and a check at typical compares
+       GATE and CRST with the Icarus trace.
+     - Not built yet: the clocked and gated benches driven by the synthesised sequencer, listed in
+       ``signoff/pending``.

@@ -117,6 +117,14 @@ class EventTest(TimingTestCase):
         signals["rstx"] = ramp([(0, 0), (2.9, 0), (3.1, VEX)])
         self.assertFails("event", write(self.path(), signals))
 
+    def test_not_idle_at_time_zero(self):
+        for name, level in (("anode", 1.5), ("rstx", 1.0)):
+            with self.subTest(name=name):
+                signals = cycle_signals()
+                signals[name] = ramp([(0, level), (0.5, 0)] + [(t, signals[name](t))
+                                                               for t in (0.9, 5, 10, 30)])
+                self.assertFails("event", write(self.path(), signals))
+
     def test_no_avalanche(self):
         signals = cycle_signals()
         signals["iav"] = ramp([(0, 0)])

@@ -73,3 +73,4 @@ C {devices/lab_pin.sym} 1780 100 0 0 {name=l37 sig_type=std_logic lab=timerb}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=l39 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l40 sig_type=std_logic lab=VSS}
+C {devices/iopin.sym} -400 -120 0 0 {name=p6 lab=timer}

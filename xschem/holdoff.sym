@@ -26,5 +26,8 @@ T {VDD} 75 14 0 1 0.2 0.2 {}
 L 4 80 40 100 40 {}
 B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
 T {VSS} 75 34 0 1 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=timer dir=inout}
+T {timer} -75 34 0 0 0.2 0.2 {}
 T {@symname} -70 -50 0 0 0.25 0.25 {}
 T {@name} -70 65 0 0 0.2 0.2 {}

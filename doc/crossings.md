@@ -1,0 +1,142 @@
+# Crossing runs
+
+The front end is closed at four locked corners (tt, ss_cold, ss_hot and ff_hot). The specification's ranges (VDD 1.62 to 1.98 V, VEX 3.0 to 3.6 V, -20 to 85 C) also allow points that none of those corners takes, such as a skewed process, a low VDD with a high VEX, or passives that move against the transistors. We ran the four shortest benches (event, sweep, burst and gated) once at twelve of these crossings, against the same limits as the locked rows.
+
+## Run
+
+- Command `make crossings`, which builds the leaf netlists and runs `signoff run benches/crossings.toml`.
+- Run on 2026-12-20 at revision 5efb807. The leaf schematics, the top and the bench decks were those of that revision.
+- Every figure comes from the schematic netlists with the estimated wire loads, because the front end is not drawn yet.
+- Wall time 5 min 46 s on the machine's 8 cores, of which the spec check took 345 s.
+- Verdict SIGNOFF FAIL, with 5 of 8 rows met. All three misses are at ff_cold_high.
+
+The configuration is kept out of signoff/, so CI does not run it. It includes neither limits file, because their corners would add up with the crossings. Its rows are copies of the locked rows onset, reset_recovery, deadtime_0v2, deadtime_ratio, function and gated, and of the project rows release and undershoot, with the same limits. Its lock check passed, with the note that the configuration includes no locked limits file and that its limits are therefore its own. The copies must be kept equal to the locked rows by hand.
+
+## Crossings
+
+Where a crossing names no passives, res and cap follow the transistors (high with ss, low with ff, typical with tt, sf and fs, which is how the kit pairs its own sf and fs sections).
+
+| Crossing | Process | VDD (V) | VEX (V) | Temp (C) | res and cap |
+|---|---|---|---|---|---|
+| sf_cold | sf | 1.62 | 3.6 | -20 | typical |
+| fs_cold | fs | 1.62 | 3.6 | -20 | typical |
+| sf_hot_low | sf | 1.62 | 3.0 | 85 | typical |
+| fs_hot_low | fs | 1.62 | 3.0 | 85 | typical |
+| sf_hot_high | sf | 1.98 | 3.6 | 85 | typical |
+| fs_hot_high | fs | 1.98 | 3.6 | 85 | typical |
+| ff_hot_low | ff | 1.62 | 3.0 | 85 | low |
+| ff_cold_high | ff | 1.98 | 3.6 | -20 | low |
+| ss_rc_low | ss | 1.62 | 3.0 | 85 | low |
+| ff_rc_high | ff | 1.98 | 3.6 | 85 | high |
+| tt_low_high | tt | 1.62 | 3.6 | 27 | typical |
+| tt_high_low | tt | 1.98 | 3.0 | 27 | typical |
+
+Note that the kit's sf section gives fast NMOS and slow PMOS, although the header of the kit's library file describes sf as slow NMOS and fast PMOS. In sf the parameters move the pfet_01v8_lvt threshold by -0.149 V (further than ss, at -0.09 V) and cut its mobility by 10%, while the nfet_01v8 threshold moves by -0.027 V. We checked the drive at 27 C with the kit's sections.
+
+| Device and bias | tt | sf | fs |
+|---|---|---|---|
+| nfet_01v8 W 1 L 0.15, VGS 1.8 V, VDS 0.9 V (uA) | 426 | 462 | 390 |
+| pfet_01v8_lvt W 2 L 4, VSG 1.6 V, VSD 0.9 V (uA) | 19.3 | 14.6 | 23.8 |
+
+The names above are the kit's. Because each skewed point is run in both skews, no combination is left out.
+
+## Results
+
+Event bench, burst and gated counts, and the ratio from the sweep. Misses are in bold.
+
+| Crossing | Onset (ns), max 1.5 | Reset recovery (ns), max 3 | Release (ns), max 0.5 | Dead time at VCON 0.2 V (ns), max 10 | Undershoot (%), max 5 | Dead-time ratio, min 3 | Burst count error, 0 | Gated false pulses, 0 |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold | 1.04 | 0.539 | 0.316 | 5.46 | 3.20 | 450 | 0 | 0 |
+| fs_cold | 0.815 | 0.613 | 0.401 | 4.69 | 2.83 | 18.4 | 0 | 0 |
+| sf_hot_low | 0.964 | 0.705 | 0.340 | 5.95 | 3.94 | 29.7 | 0 | 0 |
+| fs_hot_low | 0.854 | 0.780 | 0.396 | 5.91 | 3.74 | 7.55 | 0 | 0 |
+| sf_hot_high | 0.665 | 0.556 | 0.253 | 4.11 | 3.82 | 5.51 | 0 | 0 |
+| fs_hot_high | 0.639 | 0.602 | 0.281 | 4.07 | 3.74 | 3.46 | 0 | 0 |
+| ff_hot_low | 0.790 | 0.668 | 0.317 | 5.07 | 3.95 | 9.49 | 0 | 0 |
+| ff_cold_high | 0.543 | 0.442 | 0.222 | 2.80 | 3.77 | **1.08** | **1** | **2** |
+| ss_rc_low | 1.03 | 0.816 | 0.415 | 5.99 | 3.79 | 19.0 | 0 | 0 |
+| ff_rc_high | 0.590 | 0.533 | 0.240 | 3.92 | 3.85 | 3.91 | 0 | 0 |
+| tt_low_high | 0.892 | 0.605 | 0.351 | 5.19 | 3.13 | 25.2 | 0 | 0 |
+| tt_high_low | 0.634 | 0.615 | 0.281 | 3.68 | 4.38 | 5.17 | 0 | 0 |
+
+Sweep bench, dead time against VCON (ns). The smallest step is judged only at tt in the locked rows, and is printed here for reference. The values in bold at ff_cold_high are void, for the reason given under Failure at ff_cold_high.
+
+| Crossing | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | Smallest step |
+|---|---|---|---|---|---|---|
+| sf_cold | 5.46 | 8.96 | 21.3 | 104 | 2457 | 3.49 |
+| fs_cold | 4.69 | 6.59 | 11.4 | 25.5 | 86.5 | 1.90 |
+| sf_hot_low | 5.95 | 8.67 | 15.7 | 38.9 | 177 | 2.72 |
+| fs_hot_low | 5.92 | 7.64 | 11.3 | 20.1 | 44.7 | 1.72 |
+| sf_hot_high | 4.12 | 5.06 | 7.01 | 11.3 | 22.7 | 0.945 |
+| fs_hot_high | 4.07 | 4.73 | 6.01 | 8.58 | 14.1 | 0.659 |
+| ff_hot_low | 5.07 | 6.71 | 10.4 | 19.7 | 48.2 | 1.64 |
+| ff_cold_high | 2.76 | 3.23 | 4.60 | 7.55 | **2.99** | **-4.56** |
+| ss_rc_low | 5.99 | 8.33 | 14.1 | 31.6 | 114 | 2.34 |
+| ff_rc_high | 3.93 | 4.64 | 6.06 | 8.98 | 15.4 | 0.714 |
+| tt_low_high | 5.19 | 7.50 | 13.4 | 32.2 | 131 | 2.30 |
+| tt_high_low | 3.68 | 4.43 | 6.04 | 9.66 | 19.0 | 0.754 |
+
+Burst and gated benches, counts. The burst has 40 photons at every crossing.
+
+| Crossing | Burst avalanches | Burst pulses | Missed | Extra | Gated due | Optional | Forbidden | Gated pulses |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold | 22 | 22 | 0 | 0 | 23 | 12 | 23 | 34 |
+| fs_cold | 24 | 24 | 0 | 0 | 23 | 12 | 23 | 34 |
+| sf_hot_low | 20 | 20 | 0 | 0 | 23 | 12 | 23 | 34 |
+| fs_hot_low | 20 | 20 | 0 | 0 | 23 | 12 | 23 | 34 |
+| sf_hot_high | 26 | 26 | 0 | 0 | 23 | 12 | 23 | 35 |
+| fs_hot_high | 27 | 27 | 0 | 0 | 23 | 12 | 23 | 35 |
+| ff_hot_low | 23 | 23 | 0 | 0 | 23 | 12 | 23 | 34 |
+| ff_cold_high | 29 | 30 | 0 | **1** | 23 | 12 | 23 | **37** |
+| ss_rc_low | 20 | 20 | 0 | 0 | 23 | 1 | 34 | 23 |
+| ff_rc_high | 28 | 28 | 0 | 0 | 23 | 12 | 23 | 35 |
+| tt_low_high | 23 | 23 | 0 | 0 | 23 | 12 | 23 | 34 |
+| tt_high_low | 29 | 29 | 0 | 0 | 23 | 12 | 23 | 35 |
+
+## Failure at ff_cold_high
+
+The three misses at ff_cold_high (ff, VDD 1.98 V, VEX 3.6 V, -20 C) come from the benches' operating point and not from the circuit. Each bench at this crossing started its transient halfway through a detection.
+
+The quench loop and the self-timed reset loop together have a balanced DC solution, with ANODE at 1.53 V, QG at 0.88 V, DET at 0.95 V, the hold-off timer at 1.28 V and the reset NMOS gate at 0.97 V. The decks steer away from it with a `.nodeset` on ANODE (0 V) and QG (VEX). At ff_cold_high that is not enough. Newton's first attempt fails, ngspice falls back to gmin stepping (and in the five-pixel sweep to source stepping), and the operating point lands on the balanced solution, with OUT at VDD from time zero. This was the only crossing where any bench needed gmin or source stepping.
+
+- Burst: OUT is high from time zero until 2.36 ns, which counts as one extra pulse.
+- Gated: OUT is high at time zero, dips at 0.98 ns and rises again at 1.29 ns as the pixel falls into a detection, which gives two false pulses.
+- Sweep: the pixel at VCON 1.0 V sat on the balanced point until its photon at 5 ns. Its timer was already near the trip, so the hold-off ended almost at once, and the dead time came out at 2.99 ns against 7.55 ns at VCON 0.8 V. That gives the ratio of 1.08 and the negative step. The pixel at VCON 0.4 V also started away from idle, with ANODE at 1.42 V.
+- Event: the spurious cycle was over by 3 ns, so the photon at 5 ns gave a normal event and every event row was met. Its figures are still slightly off, because the anode was recovering from the spurious reset (-0.12 V at 4.9 ns) when the photon arrived.
+
+The same decks with two more nodes in the `.nodeset` converge at once to the idle state at ff_cold_high, without gmin stepping. The added nodes are DET at 0 V and the hold-off timer (`xdut.xholdoff.timer`) at 0 V. Neither node is enough alone, and DET with the reset NMOS gate, or DET with HOLD, RST and the reset NMOS gate, still lands on the balanced point. With the two nodes added, all rows are met at ff_cold_high. These figures come from the schematic, from `signoff sim` of the four benches at ff_cold_high with copies of the decks that differ only in the `.nodeset` line.
+
+| Figure at ff_cold_high | Crossing run | Decks with DET and timer set |
+|---|---|---|
+| Onset (ns) | 0.543 | 0.538 |
+| Reset recovery (ns) | 0.442 | 0.442 |
+| Release (ns) | 0.222 | 0.222 |
+| Dead time at VCON 0.2 V, event (ns) | 2.80 | 2.76 |
+| Undershoot (%) | 3.77 | 3.77 |
+| Dead time at 0.2, 0.4, 0.6, 0.8, 1.0 V (ns) | 2.76, 3.23, 4.60, 7.55, 2.99 | 2.76, 3.33, 4.60, 7.55, 15.4 |
+| Dead-time ratio | 1.08 | 5.57 |
+| Smallest step (ns) | -4.56 | 0.570 |
+| Burst avalanches, pulses, count error | 29, 30, 1 | 29, 29, 0 |
+| Gated pulses, false pulses | 37, 2 | 35, 0 |
+
+We ran the event bench with the changed deck at the other eleven crossings as well. The figures equal the crossing run's to five digits, because those operating points converged without help. The startup bench, which ramps the real supplies in both orders, counts 0 at ff_cold_high (12 avalanches, 12 pulses, 24 photons, schematic, `signoff sim` at that crossing), so a real power-up reaches the idle state there.
+
+Proposed fix, in the benches only:
+
+- Add `v(xpix.xdut.det)=0 v(xpix.xdut.xholdoff.timer)=0` to the `.nodeset` of the event, burst and gated decks, and the same two nodes for each of the five pixels of the sweep deck. The clocked, lockup, gatefall, mismatch and power decks carry the same `.nodeset` line and should get the same change, although the crossings do not run them.
+- The timer is an inner node of the hold-off block. It will not keep its name in the flat extracted netlist unless it is brought to the top level and labelled in the layout, as was done for the reset NMOS gate, and ngspice drops a `.nodeset` on a missing name with only a warning.
+- The post scripts can check that each pixel is idle at time zero (ANODE below 5% of VEX and OUT below VDD/2) and withhold the figures otherwise. The event bench here printed passing figures from a run that began mid-detection, and only the burst and gated counts showed it.
+
+## Close margins
+
+- Undershoot is 4.38% against 5% at tt_high_low, the smallest margin of any met row. It grows as the reset NMOS gate falls faster, and it is judged as a share of VEX. At tt_high_low the gate falls in 95 ps (90 to 10%) against 212 ps at tt_low_high, and the anode dips to -0.131 V, which is more of 3.0 V than the -0.139 V at ff_rc_high is of 3.6 V.
+- Release is 0.415 ns against 0.5 ns at ss_rc_low (ss, 85 C, VDD 1.62 V, VEX 3.0 V), where the reset path is slowest.
+- The dead-time ratio is 3.46 against 3 at fs_hot_high. The fs section gives the fastest starving PMOS, and with VDD at 1.98 V and 85 C the hold-off at VCON 1.0 V is the shortest of the set (14.1 ns), while the fixed phases keep the dead time at VCON 0.2 V at 4.07 ns. ff_rc_high comes next at 3.91.
+- The dead time at VCON 1.0 V is 2457 ns at sf_cold, where the starving PMOS is slowest. The sweep stops at 3 us and fails there, so the margin is 0.54 us. The ratio row itself is met by far (450), but a later change or the extracted wiring can push this pixel past the stop, and the sweep would then print no figure at this crossing.
+- At ss_rc_low the gated bench classes 11 of the photons that land in the reset after gate-ON as forbidden rather than optional, because they started no avalanche. None of them gave a pulse, and the due photons all did.
+
+## Not covered
+
+- Only the event, sweep, burst and gated benches were run at the crossings. Startup was run once more at ff_cold_high, as described above. Clocked, lockup, gatefall, mismatch and power were not run.
+- The crossings were run on the schematic. They must be run again on the extracted front end once it is drawn.
+- The decks were not changed. The figures with the extra nodes come from scratch copies of the decks, and the crossing run stands as recorded until the change is made and the run is repeated.
