@@ -375,8 +375,38 @@ def run_counting(bench, records):
     return 0
 
 
+# From GATE rising after a gate-OFF window to the first moment when the anode is armed and the
+# reset has let go, the longest in the records. A gate-ON window is of use only once it is
+# longer than this plus GATE_MARGIN.
+def window_start(records):
+    longest = None
+    for record in records:
+        vdd, vex = record["vdd"], record["vex"]
+        rises = record.crossings([gate - supply / 2 for gate, supply in zip(record["gate"], vdd)])
+        arming = record.crossings([ARMED_FRACTION * supply - level
+                                   for level, supply in zip(record["anode"], vex)])
+        releases = record.crossings([level - RELEASED_FRACTION * supply
+                                     for level, supply in zip(record["rstx"], vex)], rising=False)
+        for rise in rises:
+            if armed(record, rise):
+                continue
+            ready = next((time for time in arming if time > rise), None)
+            if ready is not None and not released(record, ready):
+                ready = next((time for time in releases if time > ready), None)
+            if ready is None:
+                raise InputError(f"{record.name}: the pixel never armed after GATE rose at "
+                                 f"{rise / NS:.3f} ns")
+            longest = max(longest or 0.0, ready - rise)
+    return longest
+
+
 def run_gated(records):
     totals = {"due": 0, "optional": 0, "forbidden": 0, "pulses": 0, "false_pulses": 0}
+    try:
+        start = window_start(records)
+    except InputError as error:
+        print(f"pulses.py: {error}", file=sys.stderr)
+        return 2
     for record in records:
         classes = classify(record)
         pulse_times = output_pulses(record)
@@ -398,6 +428,8 @@ def run_gated(records):
                             if kind == "due" and index not in matched)
         totals["false_pulses"] += unmatched_pulses + unmatched_due
     report(totals)
+    if start is not None:
+        print(f"window_start_ns = {start / NS:.4f}")
     return 0
 
 

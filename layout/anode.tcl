@@ -318,6 +318,25 @@ proc anode::label_at {text layer x y} {
     label $text FreeSans 0.1um 0 0 0 c $layer
 }
 
+# Place a MIM capacitor with its lower-left corner at (x, y); returns the bottom plate
+proc anode::cap {name x y} {
+    variable origin
+    variable caps
+    lassign $origin ox oy
+    lassign [dict get $caps $name] w l
+    set instance anode_[string map {. _} $name]
+    box [um [expr {$ox + $x}]] [um [expr {$oy + $y}]] [um [expr {$ox + $x}]] [um [expr {$oy + $y}]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $instance w $w l $l
+    select cell $instance
+    lassign [box values] bx1 by1 bx2 by2
+    set plate [list [expr {[magic::i2u $bx1] - $ox}] [expr {[magic::i2u $by1] - $oy}] \
+        [expr {[magic::i2u $bx2] - $ox}] [expr {[magic::i2u $by2] - $oy}]]
+    grow {*}$plate
+    flatten -doinplace
+    select clear
+    return $plate
+}
+
 # FLOORPLAN
 
 proc anode::draw {x0 y0} {
@@ -637,6 +656,229 @@ proc anode::draw {x0 y0} {
     hwire metal2 $yw $xn [strip sense.XMPVEXWEAK 0]
     vwire metal3 $xn $t_novex $yw 0.3
 
+
+    # NOVDD, from the VDD-absent detector to the three presets
+    set xn [strip resetdrv.XMNNOVDD 1]
+    set yn [get resetdrv.XMNNOVDD yd]
+    sd_via resetdrv.XMNNOVDD 1
+    vwire metal2 $xn $yn $t_novdd
+    via1 $xn $t_novdd
+    set xp [strip resetdrv.XMPNOVDD 0]
+    lassign [sd_via resetdrv.XMPNOVDD 0 0.155] - yp
+    vwire metal2 $xp $t_novdd $yp
+    via1 $xp $t_novdd
+    set xs [expr {[lindex [get resetdrv.XMNRSTPRESET gates] 0] - 0.125}]
+    hwire metal1 $t_novdd $xs $xn
+    label_at NOVDD metal1 [expr {$xp - 1.0}] $t_novdd
+    foreach {name dx} {resetdrv.XMNRSTPRESET -0.125 sense.XMNNOVDD 0 resetdrv.XMNGOFFPRESET 0} {
+        lassign [gate_via $name $dx] x y
+        vwire metal2 $x $y $t_novdd
+        via1 $x $t_novdd
+    }
+
+    # qoff, the gate-OFF pull-down drive
+    set x [strip resetdrv.XMPQOFF 1]
+    set y [get resetdrv.XMPQOFFVDD yd]
+    sd_via resetdrv.XMPQOFF 1 [expr {$y - [get resetdrv.XMPQOFF yd]}] h
+    sd_via resetdrv.XMPQOFFVDD 0 0 h
+    hwire metal2 $y $x [strip resetdrv.XMPQOFFVDD 0]
+    vwire metal2 $x $t_qoff $y
+    via1 $x $t_qoff
+    set xn [strip resetdrv.XMNQOFF 0]
+    sd_via resetdrv.XMNQOFF 0
+    vwire metal2 $xn [get resetdrv.XMNQOFF yd] $t_qoff
+    via1 $xn $t_qoff
+    lassign [gate_via resetdrv.XMNGATEOFF 0.125] xg yg
+    vwire metal2 $xg $yg $t_qoff
+    via1 $xg $t_qoff
+    hwire metal1 $t_qoff $xg $xn
+
+    # qoffdn
+    set y [expr {[get resetdrv.XMNQOFF yd] - 0.2}]
+    sd_via resetdrv.XMNQOFF 1 -0.2 h
+    sd_via resetdrv.XMNQOFFVDD 0 -0.2 h
+    hwire metal2 $y [strip resetdrv.XMNQOFF 1] [strip resetdrv.XMNQOFFVDD 0]
+
+    # goffx
+    set xn [strip resetdrv.XMNGOFFX 1]
+    sd_via resetdrv.XMNGOFFX 1
+    vwire metal2 $xn [get resetdrv.XMNGOFFX yd] $t_goffx
+    via1 $xn $t_goffx
+    set xp [strip resetdrv.XMPGOFFX 1]
+    sd_via resetdrv.XMPGOFFX 1
+    vwire metal2 $xp $t_goffx [get resetdrv.XMPGOFFX yd]
+    via1 $xp $t_goffx
+    lassign [gate_via resetdrv.XMPGOFFXB] xg yg
+    vwire metal2 $xg $t_goffx $yg
+    via1 $xg $t_goffx
+    hwire metal1 $t_goffx $xn $xg
+    label_at goffx metal1 [expr {($xp + $xg) / 2}] $t_goffx
+
+    # goffxb
+    set x1 [strip resetdrv.XMNGOFFXB 0]
+    sd_via resetdrv.XMNGOFFXB 0
+    vwire metal2 $x1 [get resetdrv.XMNGOFFXB yd] $t_goffxb
+    via1 $x1 $t_goffxb
+    set x2 [strip resetdrv.XMNGOFFPRESET 0]
+    sd_via resetdrv.XMNGOFFPRESET 0
+    vwire metal2 $x2 [get resetdrv.XMNGOFFPRESET yd] $t_goffxb
+    via1 $x2 $t_goffxb
+    set x3 [strip resetdrv.XMPGOFFXB 1]
+    sd_via resetdrv.XMPGOFFXB 1
+    vwire metal2 $x3 $t_goffxb [get resetdrv.XMPGOFFXB yd]
+    via1 $x3 $t_goffxb
+    lassign [gate_via resetdrv.XMPGOFFX] x4 y4
+    vwire metal2 $x4 $t_goffxb $y4
+    via1 $x4 $t_goffxb
+    lassign [gate_via resetdrv.XMPQOFF] x5 y5
+    vwire metal2 $x5 $t_goffxb $y5
+    via1 $x5 $t_goffxb
+    lassign [gate_via resetdrv.XMNQOFF 0.105] x6 y6
+    vwire metal2 $x6 $y6 $t_goffxb
+    via1 $x6 $t_goffxb
+    hwire metal1 $t_goffxb $x4 $x6
+
+    # novddb
+    lassign [gate_via resetdrv.XMNQOFFVDD] x1 y1
+    vwire metal2 $x1 $y1 $t_goffx
+    via1 $x1 $t_goffx
+    lassign [gate_via resetdrv.XMPQOFFVDD] x2 y2
+    vwire metal2 $x2 $t_goffx $y2
+    via1 $x2 $t_goffx
+    set x3 [strip resetdrv.XMPNOVDDB 0]
+    sd_via resetdrv.XMPNOVDDB 0
+    vwire metal2 $x3 $t_goffx [get resetdrv.XMPNOVDDB yd]
+    via1 $x3 $t_goffx
+    set x4 [strip resetdrv.XMNNOVDDB 1]
+    sd_via resetdrv.XMNNOVDDB 1
+    vwire metal2 $x4 [get resetdrv.XMNNOVDDB yd] $t_goffx
+    via1 $x4 $t_goffx
+    lassign [gate_via resetdrv.XMPNOVDD] x5 y5
+    vwire metal2 $x5 $t_goffx $y5
+    via1 $x5 $t_goffx
+    lassign [gate_via resetdrv.XMNNOVDD] x6 y6
+    vwire metal2 $x6 $y6 $t_goffx
+    via1 $x6 $t_goffx
+    hwire metal1 $t_goffx $x2 $x6
+
+    # vddlow
+    set x1 [strip resetdrv.XMNVDDSENSE 0]
+    sd_via resetdrv.XMNVDDSENSE 0
+    vwire metal2 $x1 [get resetdrv.XMNVDDSENSE yd] $t_goffxb
+    via1 $x1 $t_goffxb
+    lassign [gate_via resetdrv.XMPNOVDDB] x2 y2
+    vwire metal2 $x2 $t_goffxb $y2
+    via1 $x2 $t_goffxb
+    set x3 [strip resetdrv.XMPVDDWEAK 1]
+    set yvl [get resetdrv.XMPVDDWEAK yd]
+    sd_via resetdrv.XMPVDDWEAK 1
+    vwire metal2 $x3 $t_goffxb $yvl
+    via1 $x3 $t_goffxb
+    lassign [gate_via resetdrv.XMNNOVDDB] x4 y4
+    vwire metal2 $x4 $y4 $t_goffxb
+    via1 $x4 $t_goffxb
+    hwire metal1 $t_goffxb $x1 $x4
+
+
+    # SUPPLIES
+    # VDD reaches the load gate and the thin PMOS from the left, and the VDD
+    # PMOS rail over a riser between the thin devices and the sense PMOS.
+    set xl 0.45
+    set yl [expr {$ythin - 0.6}]
+    lassign [gate_via pquench.XMLOAD [expr {2.0 - [lindex [gate pquench.XMLOAD] 0]}] h] x y
+    via2 $xl $y h
+    hwire metal2 $y $xl $x
+    vwire metal3 $xl $y $yl 0.4
+    via2 $xl $yl h
+    set xvdd 12.5
+    hwire metal2 $yl $xl $xvdd
+    via2 $xvdd $yl h
+    set x [expr {[lindex [get resetdrv.XMPRSTB ring] 0] + 0.37}]
+    vwire metal2 $x $yl $ythin
+    via1 $x $ythin
+    set yr [get sense.XMPDET yrail]
+    vwire metal3 $xvdd $yl $yr 0.3
+    via2 $xvdd $yr h
+    set x [expr {[lindex [get sense.XMPDET ring] 0] + 0.3}]
+    hwire metal2 $yr $xvdd $x
+    via1 $x $yr h
+    label_at VDD metal1 [expr {$x + 1.0}] $yr
+
+    set xv 37.435
+    lassign [gate_via resetdrv.XMNVDDSENSE 0] - y1
+    via2 $xv $y1
+    stack $xv [get resetdrv.XMPVDDWEAK ygate] h
+    stack $xv $yr h
+    vwire metal3 $xv $y1 $yr 0.3
+
+    # VSS on the left ties the thin NMOS rail to the main one; on the right it
+    # brings the main rail up to the gate of the weak VDD PMOS and the exit.
+    set x 3.3
+    stack $x $ya h
+    stack $x $ythin h
+    vwire metal3 $x $ya $ythin 0.3
+    label_at VSS metal1 [expr {$x + 1.0}] $ya
+    set x 35.5
+    set yw [get sense.XMPVEXWEAK ygate]
+    stack $x $ya h
+    stack $x $yw h
+    vwire metal3 $x $ya $yw 0.3
+
+    # VEX to the gate of the VEX-absent sense NMOS
+    set x 23.5
+    stack $x [get sense.XMNVEXSENSE ygate] h
+    stack $x $yb h
+    vwire metal3 $x [get sense.XMNVEXSENSE ygate] $yb 0.3
+    label_at VEX metal1 [expr {$x + 1.0}] $yb
+
+    # MIM CAPACITORS
+    lassign [cap sense.XCVDDTRACK 23.6 20.3] cx1 cy1 cx2 cy2
+    set y 22.5
+    hwire metal4 $y $xn [expr {$cx1 + 0.9}] 0.4
+    via3 $xn $y h
+    set x [expr {$cx2 - 1.16}]
+    via2 $x [expr {$cy2 - 0.3}]
+    vwire metal2 $x [expr {$cy2 - 0.3}] $yr
+    via1 $x $yr
+
+    lassign [cap resetdrv.XCVEXTRACK 39.9 11.9] cx1 cy1 cx2 cy2
+    set x 39.3
+    stack $x $yb h
+    hwire metal3 $yb $x $cx1 0.33
+    set y [expr {$cy1 - 0.5}]
+    set x [expr {$cx1 + 0.6}]
+    vwire metal4 $x $y [expr {$cy1 + 0.8}] 0.4
+    via3 $x $y h
+    hwire metal3 $y $x3 $x 0.33
+    via2 $x3 $y
+
+    # EXITS
+    set ytop 25.6
+    set exits [dict create]
+    dict set exits ANODE [list metal2 0 [expr {[get resetdrv.XMNRESET yd] - 0.15}] 1.0 [expr {[get resetdrv.XMNRESET yd] + 0.15}]]
+    hwire metal2 $yb 0 5.4 0.5
+    via1 5.4 $yb h
+    dict set exits VEX [list metal2 0 [expr {$yb - 0.25}] 1.0 [expr {$yb + 0.25}]]
+    dict set exits RST [list metal2 1.25 $y_rst 1.75 $ytop]
+    dict set exits DET [list metal2 5.25 $y_det 5.75 $ytop]
+    vwire metal3 11.0 $y_goff [expr {$ytop - 0.35}] 0.3
+    via2 11.0 [expr {$ytop - 0.35}] h
+    dict set exits GOFF [list metal2 10.75 [expr {$ytop - 0.7}] 11.25 $ytop]
+    foreach x {25.3 26.2} {via1 $x $yr h}
+    dict set exits VDD [list metal2 25.0 $yr 26.5 $ytop]
+    via1 31.0 $yw h
+    dict set exits VSS [list metal2 30.25 $yw 31.75 $ytop]
+    dict for {net exit} $exits {
+        rect {*}$exit
+    }
+
     snap $saved_snap
-    return [dict create bbox $extent]
+    lassign $extent x1 y1 x2 y2
+    set bbox [list 0 0 [expr {ceil($x2 * 10) / 10.0}] $ytop]
+    foreach {net exit} $exits {
+        lassign $exit layer a b c d
+        dict set exits $net [list $layer [expr {$x0 + $a}] [expr {$y0 + $b}] [expr {$x0 + $c}] [expr {$y0 + $d}]]
+    }
+    lassign $bbox a b c d
+    return [dict merge [dict create bbox [list [expr {$x0 + $a}] [expr {$y0 + $b}] [expr {$x0 + $c}] [expr {$y0 + $d}]]] $exits]
 }

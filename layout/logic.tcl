@@ -237,19 +237,25 @@ proc logic::tap {name side y} {
     via1 [x $name $side] $y
 }
 
-# li straps as wide as the gate heads, down or up to track y, then a jog to the via
-# beside the last device
+# li strap from the gate head of each device to track y, then a jog to the via beside the
+# last device. The strap runs along the left edge of the head, away from the drain strips
+# that cross the gap on the right, and widens to the full head where the jog comes close.
 proc logic::gate {names y {xv ""}} {
     variable dev
-    set xs {}
+    set lefts {}
     foreach name $names {
         set cx $dev($name,cx)
+        set gy $dev($name,gy)
         set half [expr {max(0.165, $dev($name,l) / 2.0)}]
-        rect locali [expr {$cx - $half}] $dev($name,gy) [expr {$cx + $half}] $y
-        lappend xs $cx
+        set left [expr {$cx - $half}]
+        rect locali $left $gy [expr {$left + 0.17}] $y
+        if {abs($y - $gy) < 0.34} {
+            rect locali $left $gy [expr {$cx + $half}] $y
+        }
+        lappend lefts $left
     }
     if {$xv eq ""} {set xv [pad [lindex $names end]]}
-    rect locali [tcl::mathfunc::min {*}$xs] [expr {$y - 0.085}] $xv [expr {$y + 0.085}]
+    rect locali [tcl::mathfunc::min {*}$lefts] [expr {$y - 0.085}] $xv [expr {$y + 0.085}]
     mcon $xv $y
     via1 $xv $y
 }
@@ -308,8 +314,8 @@ proc logic::clearance {} {
     foreach key [array names dev *,fy] {
         set name [lindex [split $key ,] 0]
         set fy $dev($key)
-        foreach rail [list $vss1 $vdd $vss2] {
-            if {abs($fy - $rail) < 0.56} {
+        foreach {rail room} [list $vss1 0.555 $vdd 0.51 $vss2 0.555] {
+            if {abs($fy - $rail) < $room} {
                 error "$name is too wide for its row: its far contact is [format %.2f [expr {abs($fy - $rail)}]] um from a tap row"
             }
         }

@@ -348,6 +348,29 @@ class GatedTest(PulsesTestCase):
         figures = self.figures("gated", waveforms)
         self.assertEqual((figures["due"], figures["false_pulses"]), (1, 1))
 
+    def test_window_start(self):
+        # GATE rises at 100 ns with the anode at VEX; the anode arms at 100.845 ns and the reset
+        # lets go at 101.23 ns, and after 200 ns it lets go at 201.03 ns and arms at 200.945 ns
+        waveforms = self.windows()
+        waveforms.trapezoid("anode", 49.9, 50.0, 100.75, 100.85, 3.3)
+        waveforms.trapezoid("anode", 149.9, 150.0, 200.85, 200.95, 3.3)
+        waveforms.trapezoid("rstx", 100.0, 100.1, 101.15, 101.25, 3.3)
+        waveforms.trapezoid("rstx", 200.0, 200.1, 200.95, 201.05, 3.3)
+        self.assertAlmostEqual(self.figures("gated", waveforms)["window_start_ns"], 1.23, places=3)
+
+    def test_window_start_later_window_longest(self):
+        waveforms = self.windows()
+        waveforms.trapezoid("anode", 49.9, 50.0, 100.75, 100.85, 3.3)
+        waveforms.trapezoid("anode", 149.9, 150.0, 200.85, 200.95, 3.3)
+        waveforms.trapezoid("rstx", 100.0, 100.1, 100.95, 101.05, 3.3)
+        waveforms.trapezoid("rstx", 200.0, 200.1, 201.45, 201.55, 3.3)
+        self.assertAlmostEqual(self.figures("gated", waveforms)["window_start_ns"], 1.53, places=3)
+
+    def test_window_start_never_armed(self):
+        waveforms = self.windows().trapezoid("anode", 49.9, 50.0, 400.0, 400.0, 3.3)
+        figures, _ = self.assertFails("gated", self.save(waveforms), code=2)
+        self.assertEqual(figures, {})
+
     def test_optional_photon_may_pulse(self):
         waveforms = self.windows().photon(149.5).pulse(150.1)
         self.assertEqual(self.figures("gated", waveforms)["false_pulses"], 0)
