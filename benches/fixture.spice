@@ -1,6 +1,5 @@
 * Baoqen testbench fixture
 
-.include $ROOT/spice/frontend.spice
 .include $ROOT/benches/spad.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 

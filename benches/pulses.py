@@ -242,10 +242,18 @@ def rearm_complaints(record):
         if record.at(anode, edge) <= HOLDOFF_FRACTION * record.at(vex, edge):
             continue
         later = [time for time in rearmed if time > edge]
-        if not later or later[0] > edge + REARM_WINDOW:
-            complaints.append(f"CRST edge at {edge / NS:.3f} ns in {record.name} came during a "
-                              f"hold-off and the anode was not armed again within "
-                              f"{REARM_WINDOW / NS:g} ns")
+        if later and later[0] <= edge + REARM_WINDOW:
+            continue
+        # A photon that lands while the reset pulls the anode down starts an avalanche that the
+        # reset holds, so the anode cannot arm. The reset has still begun, which is what the
+        # edge must do, and the avalanche is matched to its own pulse.
+        if any(edge < onset <= edge + REARM_WINDOW
+               and record.at(anode, onset) < HOLDOFF_FRACTION * record.at(vex, onset)
+               for onset in avalanche_times):
+            continue
+        complaints.append(f"CRST edge at {edge / NS:.3f} ns in {record.name} came during a "
+                          f"hold-off and the anode was not armed again within "
+                          f"{REARM_WINDOW / NS:g} ns")
     return complaints
 
 
@@ -377,10 +385,12 @@ def run_counting(bench, records):
 
 # From GATE rising after a gate-OFF window to the first moment when the anode is armed and the
 # reset has let go, the longest in the records. A gate-ON window is of use only once it is
-# longer than this plus GATE_MARGIN.
+# longer than this plus GATE_MARGIN. A rise whose reset a photon interrupts is left out, since
+# the wait then includes that photon's own cycle.
 def window_start(records):
     longest = None
     for record in records:
+        avalanche_times = onsets(record)
         vdd, vex = record["vdd"], record["vex"]
         rises = record.crossings([gate - supply / 2 for gate, supply in zip(record["gate"], vdd)])
         arming = record.crossings([ARMED_FRACTION * supply - level
@@ -396,6 +406,8 @@ def window_start(records):
             if ready is None:
                 raise InputError(f"{record.name}: the pixel never armed after GATE rose at "
                                  f"{rise / NS:.3f} ns")
+            if any(rise < onset < ready for onset in avalanche_times):
+                continue
             longest = max(longest or 0.0, ready - rise)
     return longest
 

@@ -51,8 +51,8 @@ says so and the part stands in ``signoff/pending``.
      - high
      - ss_cold pairs VDD 1.62 V with VEX 3.6 V. The shifters, the gate-OFF pull-down and the reset
        NMOS are sized there.
-     - The event, gated and lockup benches at ss_cold. The crossing runs (fs and sf at both
-       temperatures) are not recorded yet and stand in ``signoff/pending``.
+     - The event, gated and lockup benches at ss_cold. The crossing runs (``make crossings``),
+       recorded in ``doc/crossings.md``.
    * - R6
      - With VEX up and VDD missing, a shifter latch that powers up high holds the reset NMOS on and
        the first avalanche never quenches.
@@ -113,10 +113,12 @@ says so and the part stands in ``signoff/pending``.
      - Rows that the specification sets on the extracted layout can be met on the schematic alone,
        because the configuration of kind models simulates the schematic.
      - high
-     - A configuration of kind analog for the drawn front end will run the event and power benches
-       on the extracted netlist against the same limits. Until then every figure is marked as coming
-       from the schematic.
-     - Not built yet: the layout and its analog configuration, listed in ``signoff/pending``.
+     - The front end is drawn whole, and both configurations list it with its layout, so every
+       bench simulates the netlist that Magic extracts from it (capacitance only), with the kit's
+       own layout of the inverter that loads OUT. ``signoff/frontend.toml`` (kind analog) adds DRC,
+       LVS and the release row on the extracted netlist.
+     - ``signoff run`` on both configurations, whose tables mark every row met on the extracted
+       layout.
    * - S4
      - False and missing pulses cancel in count_error and false_pulses.
      - medium
@@ -139,9 +141,10 @@ says so and the part stands in ``signoff/pending``.
      - high
      - Dead time now ends at the later of the anode armed and the reset NMOS gate below 20% of
        VEX. The RST shifter's latch node is the reset NMOS gate, its release input is a NAND of
-       RST and DET in the reset driver, and its pull-ups are gated by their own inputs, so the
-       release crosses DET, the NAND and the shifter's NMOS. The pulse matcher's window is back to
-       the onset limit plus 0.5 ns.
+       RST and DETR, the output of a small thick inverter on QG that drives nothing else, and its
+       pull-ups are gated by their own inputs, so the release crosses QG, DETR, the NAND and the
+       shifter's NMOS. HOLD clears two stages after DET, so RST is low before a new detection can
+       raise DET. The pulse matcher's window is back to the onset limit plus 0.5 ns.
      - The event bench (project row release, at most 0.5 ns, every corner) and the dead-time rows,
        measured by ``benches/timing.py`` and its tests.
    * - L2

@@ -1,8 +1,11 @@
 namespace eval logic {
 
     # DEVICE SIZES
-    # Schematic name, model, total W, L and the number of separate fingers drawn.
-    variable sizes {
+    # Schematic name, model, total W and L in um, and the fingers drawn for it. The
+    # dummies at both ends of XMstarve are drawn with its model and size. A finger can
+    # be at most 2.9 um wide in the lower PMOS row, 2.1 in the lower NMOS row, 2.3 in
+    # the upper PMOS row and 1.85 in the upper NMOS row.
+    variable holdoff {
         XMdetp       pfet_01v8      2     0.15  1
         XMdetn       nfet_01v8      1     0.15  1
         XMstarve     pfet_01v8_lvt  2     4     1
@@ -10,8 +13,12 @@ namespace eval logic {
         XMdischarge  nfet_01v8      3     0.15  2
         XMrampp      pfet_01v8_lvt  6     0.35  3
         XMrampn      nfet_01v8      1     0.5   1
-        XMholdp      pfet_01v8      2     0.15  1
+        XMholdp      pfet_01v8      4     0.15  2
+        XMholdp2     pfet_01v8      4     0.15  2
         XMholdn      nfet_01v8      1     0.15  1
+        XMholdn2     nfet_01v8      1     0.15  1
+    }
+    variable pixlogic {
         XMdetbp      pfet_01v8      1.68  0.15  1
         XMdetbn      nfet_01v8      0.84  0.15  1
         XMgatebp     pfet_01v8      1.68  0.15  1
@@ -64,15 +71,14 @@ namespace eval logic {
         XMoutn       nfet_01v8      1     0.15  1
         XMdetlp      pfet_01v8      1.68  0.15  1
         XMdetln      nfet_01v8      0.84  0.15  1
-        dummy        pfet_01v8_lvt  2     4     1
     }
     variable capacitors {
-        XCtimer  3   3
-        XCvcon   10  10
+        XCtimer  {w 3 l 3}
+        XCvcon   {w 10 l 10}
     }
 
     # FLOORPLAN (um from the lower-left corner)
-    variable width 36.0
+    variable width 38.1
     variable height 18.9
     variable vss1 0.5      ;# lower VSS rail
     variable nedge1 3.2    ;# top of the lower NMOS row
@@ -118,21 +124,23 @@ proc logic::label {text layer x y} {
 }
 
 proc logic::size {name field} {
-    variable sizes
-    set index [lsearch -exact $sizes $name]
-    if {$index < 0} {error "no size for $name"}
-    lassign [lrange $sizes [expr {$index + 1}] [expr {$index + 4}]] model w l fingers
-    switch $field {
-        model {return $model}
-        l {return $l}
-        fingers {return $fingers}
-        w {return [expr {double($w) / $fingers}]}
+    variable holdoff
+    variable pixlogic
+    foreach {device model w l fingers} [concat $holdoff $pixlogic] {
+        if {$device ne $name} continue
+        switch $field {
+            model {return $model}
+            l {return $l}
+            fingers {return $fingers}
+            w {return [expr {double($w) / $fingers}]}
+        }
     }
+    error "no size for $name"
 }
 
-# Place a kit device by its diffusion. The gate-side edge is the diffusion edge
-# that faces the gate routing, and side says whether that edge is up or down.
-# Contact heads are drawn at both ends so that the cell is centred on the channel.
+# Place a kit device by its diffusion edge on the gate side, which faces up or down.
+# Only that side gets a gate contact, and the generator then shifts the channel off
+# the cell origin by 0.155 um (NMOS) or 0.18 um (PMOS) away from the contact.
 proc logic::mos {name device cx edge side} {
     variable x0
     variable y0
@@ -140,26 +148,33 @@ proc logic::mos {name device cx edge side} {
     set model [size $device model]
     set w [size $device w]
     set l [size $device l]
-    if {$model eq "nfet_01v8"} {set reach 0.275} else {set reach 0.32}
+    if {$model eq "nfet_01v8"} {
+        set reach 0.275
+        set shift 0.155
+    } else {
+        set reach 0.32
+        set shift 0.18
+    }
     if {$side eq "up"} {
         set ytop $edge
         set ybot [expr {$edge - $w}]
         set gy [expr {$ytop + $reach}]
-        set fy [expr {$ybot - $reach}]
+        set contacts {topc 1 botc 0}
+        set oy [expr {($ybot + $ytop) / 2.0 + $shift}]
     } else {
         set ybot $edge
         set ytop [expr {$edge + $w}]
         set gy [expr {$ybot - $reach}]
-        set fy [expr {$ytop + $reach}]
+        set contacts {topc 0 botc 1}
+        set oy [expr {($ybot + $ytop) / 2.0 - $shift}]
     }
-    set cy [expr {($ybot + $ytop) / 2.0}]
     set instance logic_[string map {. _} $name]
     box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__$model $instance w $w l $l nf 1 guard 0 viagate 0
+    magic::gencell sky130::sky130_fd_pr__$model $instance w $w l $l nf 1 guard 0 viagate 0 {*}$contacts
     set def [instance list celldef $instance]
     select cell $instance
     delete
-    getcell $def child 0 0 parent [um [expr {$x0 + $cx}]] [um [expr {$y0 + $cy}]]
+    getcell $def child 0 0 parent [um [expr {$x0 + $cx}]] [um [expr {$y0 + $oy}]]
     identify $instance
     select clear
     set stripe [expr {$l / 2.0 + 0.145}]
@@ -171,11 +186,13 @@ proc logic::mos {name device cx edge side} {
     set dev($name,y1) $ybot
     set dev($name,y2) $ytop
     set dev($name,gy) $gy
-    set dev($name,fy) $fy
     set dev($name,side) $side
+    if {$name eq $device || [string match $device.* $name]} {
+        incr dev($device,drawn)
+    }
 }
 
-proc logic::x {name side} {
+proc logic::strip {name side} {
     variable dev
     return $dev($name,x[string index $side 0])
 }
@@ -188,7 +205,7 @@ proc logic::pad {name} {
 # stretch the metal1 strip of a source or drain to y
 proc logic::stretch {name side y} {
     variable dev
-    set x [x $name $side]
+    set x [strip $name $side]
     set ya [expr {min($y, $dev($name,y1))}]
     set yb [expr {max($y, $dev($name,y2))}]
     rect metal1 [expr {$x - 0.115}] $ya [expr {$x + 0.115}] $yb
@@ -197,8 +214,8 @@ proc logic::stretch {name side y} {
 # metal1 bridge between the facing terminals of neighbouring devices
 proc logic::bridge {a b} {
     variable dev
-    set xa [x $a r]
-    set xb [x $b l]
+    set xa [strip $a r]
+    set xb [strip $b l]
     if {$dev($a,side) eq "up"} {
         set y [expr {min($dev($a,y2), $dev($b,y2)) - 0.21}]
     } else {
@@ -232,14 +249,15 @@ proc logic::via3 {x y} {
 }
 
 # via1 on a source or drain strip, stretching the strip to reach it
-proc logic::tap {name side y} {
+proc logic::drop {name side y} {
     stretch $name $side $y
-    via1 [x $name $side] $y
+    via1 [strip $name $side] $y
 }
 
-# li strap from the gate head of each device to track y, then a jog to the via beside the
-# last device. The strap runs along the left edge of the head, away from the drain strips
-# that cross the gap on the right, and widens to the full head where the jog comes close.
+# li strap from the gate head of each device to track y, then a jog to the via, by
+# default beside the last device. The strap runs along the left edge of the head, away
+# from the drain strips that cross the gap on the right, and widens to the full head
+# where the jog comes close.
 proc logic::gate {names y {xv ""}} {
     variable dev
     set lefts {}
@@ -255,13 +273,25 @@ proc logic::gate {names y {xv ""}} {
         lappend lefts $left
     }
     if {$xv eq ""} {set xv [pad [lindex $names end]]}
-    rect locali [tcl::mathfunc::min {*}$lefts] [expr {$y - 0.085}] $xv [expr {$y + 0.085}]
+    set from [tcl::mathfunc::min $xv {*}$lefts]
+    set to [tcl::mathfunc::max $xv {*}$lefts]
+    rect locali $from [expr {$y - 0.085}] [expr {$to + 0.17}] [expr {$y + 0.085}]
     mcon $xv $y
     via1 $xv $y
 }
 
-proc logic::track {y xa xb} {
-    rect metal2 [expr {min($xa, $xb) - 0.16}] [expr {$y - 0.13}] [expr {max($xa, $xb) + 0.16}] [expr {$y + 0.13}]
+# A metal2 track spans the x positions given, which must include every pair of vias
+# closer than 0.6 um. It is drawn at minimum width to keep the coupling between
+# neighbours down, and at pad height between such a pair, where a narrow part would leave
+# an illegal notch beside the pads.
+proc logic::track {y args} {
+    set xs [lsort -real $args]
+    rect metal2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.07}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.07}]
+    foreach xa [lrange $xs 0 end-1] xb [lrange $xs 1 end] {
+        if {$xb - $xa < 0.6} {
+            rect metal2 $xa [expr {$y - 0.13}] $xb [expr {$y + 0.13}]
+        }
+    }
 }
 
 proc logic::riser {x ya yb} {
@@ -289,8 +319,8 @@ proc logic::mim {name cx cy} {
     variable x0
     variable y0
     variable capacitors
-    set index [lsearch -exact $capacitors $name]
-    lassign [lrange $capacitors [expr {$index + 1}] [expr {$index + 2}]] w l
+    set w [dict get $capacitors $name w]
+    set l [dict get $capacitors $name l]
     box 0um 0um 0um 0um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 logic_$name w $w l $l
     set def [instance list celldef logic_$name]
@@ -305,18 +335,26 @@ proc logic::shift {value offset} {
     return [expr {round(($value + $offset) * 1000.0) / 1000.0}]
 }
 
-# A device widened past its row would put its far contact head on a tap row.
-proc logic::clearance {} {
+# Every table entry must be drawn with its number of fingers, and a device widened past
+# its row would reach a tap row.
+proc logic::check {} {
+    variable holdoff
+    variable pixlogic
     variable dev
     variable vss1
     variable vdd
     variable vss2
-    foreach key [array names dev *,fy] {
+    foreach {device model w l fingers} [concat $holdoff $pixlogic] {
+        if {![info exists dev($device,drawn)] || $dev($device,drawn) != $fingers} {
+            error "$device is not drawn with $fingers fingers"
+        }
+    }
+    foreach key [array names dev *,side] {
         set name [lindex [split $key ,] 0]
-        set fy $dev($key)
-        foreach {rail room} [list $vss1 0.555 $vdd 0.51 $vss2 0.555] {
-            if {abs($fy - $rail) < $room} {
-                error "$name is too wide for its row: its far contact is [format %.2f [expr {abs($fy - $rail)}]] um from a tap row"
+        if {$dev($key) eq "up"} {set far $dev($name,y1)} else {set far $dev($name,y2)}
+        foreach rail [list $vss1 $vdd $vss2] {
+            if {abs($far - $rail) < 0.51} {
+                error "$name is too wide for its row"
             }
         }
     }
@@ -345,6 +383,7 @@ proc logic::draw {ox oy} {
     variable vss2
     set x0 $ox
     set y0 $oy
+    array unset dev
     set snapping [snap]
     snap internal
     lassign $gap1 L0 L1 L2 L3 L4 L5
@@ -357,7 +396,7 @@ proc logic::draw {ox oy} {
     set cx 1.3
     foreach {pmos nmos} {
         XMgoffp XMgoffn  XMgatebp XMgatebn  XMoutp XMoutn  XMoutbp2 XMoutbn2
-        XMoutbp1 XMoutbn1  XMdetp XMdetn  XMdetbp XMdetbn  XMarmsetp2 XMarmkeepn2
+        XMoutbp1 XMoutbn1  XMdetbp XMdetbn  XMdetp XMdetn  XMarmsetp2 XMarmkeepn2
         XMarmkeepp2 XMarmclrn2  XMarmsetp1 XMarmclrn1  XMarmkeepp1 XMarmkeepn1
         XMarmedbp XMarmedbn  XMdetlp XMdetln  XMrstp3 XMrstn3  XMrstp1 XMrstn1
         XMrstp2 XMrstn2  XMholdbp XMholdbn  XMreqbp XMreqbn  XMreqp1 XMreqn1
@@ -371,9 +410,9 @@ proc logic::draw {ox oy} {
     # UPPER ROW DEVICES
     # The starving PMOS sits between two dummies under the VCON capacitor, with the
     # ramp inverter beside it and the timing capacitor over the ramp and the charge pair.
-    mos dummy1 dummy 3.1 $pedge2 up
+    mos dummy1 XMstarve 3.1 $pedge2 up
     mos XMstarve XMstarve 8.28 $pedge2 up
-    mos dummy2 dummy 13.46 $pedge2 up
+    mos dummy2 XMstarve 13.46 $pedge2 up
     set ramp 16.82
     foreach finger {1 2 3} {
         mos XMrampp.$finger XMrampp [expr {$ramp + 1.53 * ($finger - 1)}] $pedge2 up
@@ -384,16 +423,26 @@ proc logic::draw {ox oy} {
     mos XMcharge.2 XMcharge [expr {$charge + 1.53}] $pedge2 up
     mos XMdischarge.1 XMdischarge [expr {$charge + 0.1}] $nedge2 down
     mos XMdischarge.2 XMdischarge [expr {$charge + 1.43}] $nedge2 down
-    set cx 24.37
+
+    # The hold NOR takes four PMOS columns, timerb outside and detb inside, so that HOLD
+    # is one shared strip in the middle. Its NMOS pair sits under the detb columns.
+    set nor 24.37
+    mos XMholdp.1 XMholdp $nor $pedge2 up
+    mos XMholdp2.1 XMholdp2 [expr {$nor + 1.4}] $pedge2 up
+    mos XMholdp2.2 XMholdp2 [expr {$nor + 2.8}] $pedge2 up
+    mos XMholdp.2 XMholdp [expr {$nor + 4.2}] $pedge2 up
+    mos XMholdn2 XMholdn2 [expr {$nor + 1.4}] $nedge2 down
+    mos XMholdn XMholdn [expr {$nor + 2.8}] $nedge2 down
+    set cx [expr {$nor + 5.6}]
     foreach {pmos nmos} {
-        XMholdp XMholdn  XMcrstbp XMcrstbn  XMprimedp2 XMprimedn2
+        XMcrstbp XMcrstbn  XMprimedp2 XMprimedn2
         XMprimedp3 XMprimedn3  XMprimedp1 XMprimedn1  XMprimedbp XMprimedbn
     } {
         mos $pmos $pmos $cx $pedge2 up
         mos $nmos $nmos $cx $nedge2 down
         set cx [expr {$cx + 1.4}]
     }
-    clearance
+    check
 
     # SUPPLY RAILS, TAPS AND WELL
     rect nwell 0.1 6.0 [expr {$width - 0.1}] 13.7
@@ -406,7 +455,7 @@ proc logic::draw {ox oy} {
         XMarmsetp1 l  XMarmkeepp1 r  XMarmedbp l  XMdetlp l  XMrstp1 r  XMrstp2 l  XMholdbp l
         XMreqbp l  XMreqp1 l  XMreqp2 r  XMreqp3 l
         dummy1 l  dummy1 r  XMstarve l  dummy2 l  dummy2 r  XMrampp.1 l  XMrampp.2 r  XMrampp.3 l
-        XMholdp l  XMcrstbp l  XMprimedp2 l  XMprimedp1 r  XMprimedbp l
+        XMholdp.1 l  XMholdp.2 r  XMcrstbp l  XMprimedp2 l  XMprimedp1 r  XMprimedbp l
     } {
         stretch $name $side $vdd
     }
@@ -418,18 +467,21 @@ proc logic::draw {ox oy} {
         stretch $name $side $vss1
     }
     foreach {name side} {
-        XMrampn l  XMdischarge.1 l  XMdischarge.2 r  XMholdn l  XMcrstbn l  XMprimedn2 r
+        XMrampn l  XMdischarge.1 l  XMdischarge.2 r  XMholdn2 l  XMholdn r  XMcrstbn l  XMprimedn2 r
         XMprimedn3 l  XMprimedbn l
     } {
         stretch $name $side $vss2
     }
 
-    # Dummy gates are tied to the VDD rail through their far contact heads.
+    # Dummy gates are tied to their own source and drain in li over the gate head.
     foreach name {dummy1 dummy2} {
-        set cx $dev($name,cx)
-        set fy $dev($name,fy)
-        mcon $cx $fy
-        rect metal1 [expr {$cx - 0.13}] $vdd [expr {$cx + 0.13}] $fy
+        set gy $dev($name,gy)
+        set xl [strip $name l]
+        set xr [strip $name r]
+        rect locali [expr {$xl - 0.085}] [expr {$gy - 0.085}] [expr {$xr + 0.085}] [expr {$gy + 0.085}]
+        foreach xs [list $xl $xr] {
+            rect locali [expr {$xs - 0.085}] $dev($name,y2) [expr {$xs + 0.085}] $gy
+        }
     }
 
     # SHARED DIFFUSION NODES
@@ -439,6 +491,7 @@ proc logic::draw {ox oy} {
         XMreqp1 XMreqp4  XMreqp4 XMreqp2  XMreqn1 XMreqn4  XMreqn4 XMreqn2  XMreqn2 XMreqn3
         XMrampp.1 XMrampp.2  XMcharge.1 XMcharge.2  XMdischarge.1 XMdischarge.2
         XMprimedp2 XMprimedp3  XMprimedp3 XMprimedp1  XMprimedn3 XMprimedn1
+        XMholdp.1 XMholdp2.1  XMholdp2.1 XMholdp2.2  XMholdp2.2 XMholdp.2  XMholdn2 XMholdn
     } {
         bridge $a $b
     }
@@ -456,11 +509,11 @@ proc logic::draw {ox oy} {
     gate {XMgoffp XMgoffn} $L0
     gate {XMgatebp XMgatebn} $L0
     rect metal2 0 [expr {$L0 - 0.13}] [expr {[pad XMgatebn] + 0.16}] [expr {$L0 + 0.13}]
-    via1 [x XMoutp l] $L1
-    rect metal2 0 [expr {$L1 - 0.13}] [expr {[x XMoutp l] + 0.16}] [expr {$L1 + 0.13}]
+    via1 [strip XMoutp l] $L1
+    rect metal2 0 [expr {$L1 - 0.13}] [expr {[strip XMoutp l] + 0.16}] [expr {$L1 + 0.13}]
     set goff 3.55
-    via1 [x XMgoffp l] $L2
-    track $L2 [x XMgoffp l] $goff
+    via1 [strip XMgoffp l] $L2
+    track $L2 [strip XMgoffp l] $goff
     via2 $goff $L2
     riser $goff 0.3 $L2
     via2 $goff 0.45
@@ -468,12 +521,12 @@ proc logic::draw {ox oy} {
 
     # outb
     gate {XMoutp XMoutn} $L2
-    tap XMoutbp2 r $L2
-    tap XMoutbn1 r $L2
-    track $L2 [pad XMoutn] [x XMoutbn1 r]
+    drop XMoutbp2 r $L2
+    drop XMoutbn1 r $L2
+    track $L2 [pad XMoutn] [strip XMoutbn1 r]
 
-    # DET, its exit under the hold-off inverter's gate, and L1 kept clear above it
-    foreach {pmos nmos} {XMoutbp1 XMoutbn1  XMdetp XMdetn  XMdetbp XMdetbn  XMarmsetp2 XMarmkeepn2} {
+    # DET and its exit, with L1 left empty above it
+    foreach {pmos nmos} {XMoutbp1 XMoutbn1  XMdetbp XMdetbn  XMdetp XMdetn  XMarmsetp2 XMarmkeepn2} {
         gate [list $pmos $nmos] $L0
     }
     track $L0 [pad XMoutbn1] [pad XMarmkeepn2]
@@ -485,106 +538,110 @@ proc logic::draw {ox oy} {
 
     # armed and armedb
     gate {XMoutbp2 XMoutbn2} $L4
-    via1 [x XMarmsetp2 r] $L4
+    via1 [strip XMarmsetp2 r] $L4
     gate {XMarmedbp XMarmedbn} $L4
     track $L4 [pad XMoutbn2] [pad XMarmedbn]
     gate {XMarmkeepp1 XMarmkeepn1} $L0
-    via1 [x XMarmedbp r] $L0
-    track $L0 [pad XMarmkeepn1] [x XMarmedbp r]
+    via1 [strip XMarmedbp r] $L0
+    track $L0 [pad XMarmkeepn1] [strip XMarmedbp r]
 
     # Set, keeper and clear nodes of the armed latch
-    tap XMarmsetp2 l $PB
-    tap XMarmsetp1 r $PB
-    track $PB [x XMarmsetp2 l] [x XMarmsetp1 r]
-    tap XMarmkeepp2 r $PA
-    tap XMarmkeepp1 l $PA
-    track $PA [x XMarmkeepp2 r] [x XMarmkeepp1 l]
-    tap XMarmkeepn2 l $ntrack1
-    tap XMarmkeepn1 r $ntrack1
-    track $ntrack1 [x XMarmkeepn2 l] [x XMarmkeepn1 r]
+    drop XMarmsetp2 l $PB
+    drop XMarmsetp1 r $PB
+    track $PB [strip XMarmsetp2 l] [strip XMarmsetp1 r]
+    drop XMarmkeepp2 r $PA
+    drop XMarmkeepp1 l $PA
+    track $PA [strip XMarmkeepp2 r] [strip XMarmkeepp1 l]
+    drop XMarmkeepn2 l $ntrack1
+    drop XMarmkeepn1 r $ntrack1
+    track $ntrack1 [strip XMarmkeepn2 l] [strip XMarmkeepn1 r]
 
     # detb and detl
-    via1 [x XMdetbp r] $L2
+    via1 [strip XMdetbp r] $L2
     gate {XMarmkeepp2 XMarmclrn2} $L2
     gate {XMdetlp XMdetln} $L2
-    track $L2 [x XMdetbp r] [pad XMdetln]
+    track $L2 [strip XMdetbp r] [pad XMdetln]
     set detl 28.0
-    via1 [x XMdetlp r] $L5
+    via1 [strip XMdetlp r] $L5
     gate {XMreqp1 XMreqn1} $L5
-    track $L5 [x XMdetlp r] $detl
+    track $L5 [strip XMdetlp r] $detl
     via2 $detl $L5
     riser $detl $L5 $M2
     via2 $detl $M2
 
     # gateb
-    via1 [x XMgatebp r] $L3
+    via1 [strip XMgatebp r] $L3
     gate {XMarmsetp1 XMarmclrn1} $L3
     gate {XMrstp3 XMrstn3} $L3
-    track $L3 [x XMgatebp r] [pad XMrstn3]
+    track $L3 [strip XMgatebp r] [pad XMrstn3]
 
-    # hdetb up to the charge pair, between the two capacitors
+    # hdetb up to the charge pair and the hold NOR, between the two capacitors
     set hdetb 14.9
-    via1 [x XMdetp r] $L5
-    track $L5 [x XMdetp r] $hdetb
+    via1 [strip XMdetp r] $L5
+    track $L5 [strip XMdetp r] $hdetb
     via2 $hdetb $L5
     riser $hdetb $L5 $M0
     via2 $hdetb $M0
 
     # RST and its exit
-    set rst [expr {[x XMrstp3 l] + 0.22}]
-    tap XMrstp3 l $L0
-    tap XMrstn3 r $L0
-    track $L0 [x XMrstp3 l] [x XMrstn3 r]
+    set rst $dev(XMrstp3,cx)
+    drop XMrstp3 l $L0
+    drop XMrstn3 r $L0
+    track $L0 [strip XMrstp3 l] [strip XMrstn3 r]
     via2 $rst $L0
     riser $rst 0.3 $L0
     via2 $rst 0.45
     rect metal2 [expr {$rst - 0.25}] 0 [expr {$rst + 0.25}] 0.8
-    tap XMrstp3 r $PA
-    tap XMrstp2 r $PA
-    track $PA [x XMrstp3 r] [x XMrstp2 r]
+    drop XMrstp3 r $PA
+    drop XMrstp2 r $PA
+    track $PA [strip XMrstp3 r] [strip XMrstp2 r]
 
-    # HOLD down from the hold inverter, and holdb
+    # HOLD down from the hold NOR, and holdb
     set hold 24.1
-    gate {XMholdbp XMholdbn} $L0
-    track $L0 $hold [pad XMholdbn]
-    via2 $hold $L0
-    riser $hold $L0 $M1
+    gate {XMholdbp XMholdbn} $L4
+    track $L4 $hold [pad XMholdbn]
+    via2 $hold $L4
+    riser $hold $L4 $M1
     via2 $hold $M1
     gate {XMrstp1 XMrstn1} $L1
-    via1 [x XMholdbp r] $L1
-    track $L1 [pad XMrstn1] [x XMholdbp r]
+    via1 [strip XMholdbp r] $L1
+    track $L1 [pad XMrstn1] [strip XMholdbp r]
 
     # reqb and req
     gate {XMrstp2 XMrstn2} $L2
     gate {XMreqbp XMreqbn} $L2
-    tap XMreqp4 l $L2
-    tap XMreqn4 r $L2
-    track $L2 [pad XMrstn2] [x XMreqn4 r]
-    via1 [x XMreqbp r] $L0
+    drop XMreqp4 l $L2
+    drop XMreqn4 r $L2
+    track $L2 [pad XMrstn2] [strip XMreqp4 l] [strip XMreqn4 r]
+    via1 [strip XMreqbp r] $L0
     gate {XMreqp4 XMreqn4} $L0
-    track $L0 [x XMreqbp r] [pad XMreqn4]
-    tap XMreqp4 r $PA
-    tap XMreqp3 r $PA
-    track $PA [x XMreqp4 r] [x XMreqp3 r]
-    tap XMreqn1 r $ntrack1
-    tap XMreqn3 r $ntrack1
-    track $ntrack1 [x XMreqn1 r] [x XMreqn3 r]
+    track $L0 [strip XMreqbp r] [pad XMreqn4]
+    drop XMreqp4 r $PA
+    drop XMreqp3 r $PA
+    track $PA [strip XMreqp4 r] [strip XMreqp3 r]
+    drop XMreqn1 r $ntrack1
+    drop XMreqn3 r $ntrack1
+    track $ntrack1 [strip XMreqn1 r] [strip XMreqn3 r]
 
     # CRST from the top edge to both rows
+    # The riser runs beside the NOR, not over its HOLD strips, and jogs to the exit
+    # above the upper NMOS row.
     set crst 26.9
+    set crstriser $dev(XMreqp2,cx)
     gate {XMreqp2 XMreqn2} $L1
-    track $L1 $crst [pad XMreqn2]
-    via2 $crst $L1
-    riser $crst $L1 $height
-    via2 $crst $M0
+    track $L1 $crstriser [pad XMreqn2]
+    via2 $crstriser $L1
+    riser $crstriser $L1 $height
+    rect metal3 [expr {$crst - 0.17}] [expr {$height - 0.5}] [expr {$crstriser + 0.17}] $height
+    via2 $crstriser $M0
     gate {XMcrstbp XMcrstbn} $M0
-    track $M0 [pad XMcrstbn] $crst
+    track $M0 [pad XMcrstbn] $crstriser
 
     # primed down to the request latch
     set primed 31.9
     gate {XMprimedp3 XMprimedn3} $M0
-    via1 [x XMprimedbp r] $M0
-    track $M0 [pad XMprimedn3] $primed
+    via1 [strip XMprimedbp r] $M0
+    track $M0 [pad XMprimedn3] $primed [strip XMprimedbp r]
     via2 $primed $M0
     riser $primed $L4 $M0
     via2 $primed $L4
@@ -592,7 +649,7 @@ proc logic::draw {ox oy} {
     track $L4 [pad XMreqn3] $primed
 
     # UPPER ROW GATE ROUTING
-    foreach {pmos side} {XMrampp.1 r  XMcharge.1 r  XMholdp r  XMcrstbp r  XMprimedbp r} {
+    foreach {pmos side} {XMrampp.1 r  XMcharge.1 r  XMholdp2.1 r  XMcrstbp r  XMprimedbp r} {
         stretch $pmos $side $nedge2
     }
 
@@ -604,47 +661,58 @@ proc logic::draw {ox oy} {
     via3 0.2 14.5
 
     # starve node
-    tap XMstarve r $ptrack2
-    tap XMcharge.1 l $ptrack2
-    tap XMcharge.2 r $ptrack2
-    track $ptrack2 [x XMstarve r] [x XMcharge.2 r]
+    drop XMstarve r $ptrack2
+    drop XMcharge.1 l $ptrack2
+    drop XMcharge.2 r $ptrack2
+    track $ptrack2 [strip XMstarve r] [strip XMcharge.2 r]
+
+    # holdup joins the two series pairs of the NOR
+    drop XMholdp2.1 l $ptrack2
+    drop XMholdp2.2 r $ptrack2
+    track $ptrack2 [strip XMholdp2.1 l] [strip XMholdp2.2 r]
 
     # timer, which climbs to the capacitor's top plate in metal4
     set timer 19.5
     gate {XMrampn XMrampp.1 XMrampp.2 XMrampp.3} $M1
-    via1 [x XMcharge.1 r] $M1
-    track $M1 $timer [x XMcharge.1 r]
+    via1 [strip XMcharge.1 r] $M1
+    track $M1 $timer [strip XMcharge.1 r]
     via2 $timer $M1
     via3 $timer $M1
     rect metal3 [expr {$timer - 0.3}] [expr {$M1 - 0.25}] [expr {$timer + 0.3}] [expr {$M1 + 0.2}]
 
-    # hdetb on the charge pair
-    gate {XMdischarge.1 XMdischarge.2 XMcharge.1 XMcharge.2} $M0
-    track $M0 $hdetb [pad XMcharge.2]
+    # hdetb on the charge pair and the NOR
+    set landing [expr {$dev(XMcharge.1,cx) - 0.75}]
+    gate {XMdischarge.1 XMdischarge.2 XMcharge.1 XMcharge.2} $M0 $landing
+    set nordetb [expr {$nor + 0.73}]
+    gate {XMholdp2.1 XMholdn2 XMholdp2.2} $M0 $nordetb
+    track $M0 $hdetb $landing $nordetb
 
     # timerb
-    via1 [x XMrampp.1 r] $M2
-    tap XMrampp.3 r $M2
-    gate {XMholdp XMholdn} $M2
-    track $M2 [x XMrampp.1 r] [pad XMholdn]
+    # The NOR's second timerb via sits left of its gates, so that M2 stays free for detl.
+    via1 [strip XMrampp.1 r] $M2
+    drop XMrampp.3 r $M2
+    gate XMholdp.1 $M2
+    set nortimerb [expr {$nor + 2.13}]
+    gate {XMholdn XMholdp.2} $M2 $nortimerb
+    track $M2 [strip XMrampp.1 r] [pad XMholdp.1] $nortimerb
 
     # HOLD
-    via1 [x XMholdp r] $M1
-    track $M1 $hold [x XMholdp r]
+    via1 [strip XMholdp2.1 r] $M1
+    track $M1 $hold [strip XMholdp2.1 r]
 
     # crstb, primedb and detl in the primed latch
-    via1 [x XMcrstbp r] $M1
+    via1 [strip XMcrstbp r] $M1
     gate {XMprimedp2 XMprimedn2} $M1
-    track $M1 [x XMcrstbp r] [pad XMprimedn2]
-    tap XMprimedp1 l $M1
-    tap XMprimedn1 r $M1
+    track $M1 [strip XMcrstbp r] [pad XMprimedn2]
+    drop XMprimedp1 l $M1
+    drop XMprimedn1 r $M1
     gate {XMprimedbp XMprimedbn} $M1
-    track $M1 [x XMprimedp1 l] [pad XMprimedbn]
+    track $M1 [strip XMprimedp1 l] [strip XMprimedn1 r] [pad XMprimedbn]
     gate {XMprimedp1 XMprimedn1} $M2
     track $M2 $detl [pad XMprimedn1]
-    tap XMprimedn2 l $ntrack2
-    tap XMprimedn3 r $ntrack2
-    track $ntrack2 [x XMprimedn2 l] [x XMprimedn3 r]
+    drop XMprimedn2 l $ntrack2
+    drop XMprimedn3 r $ntrack2
+    track $ntrack2 [strip XMprimedn2 l] [strip XMprimedn3 r]
 
     # CAPACITORS
     # Other metal3 must stay 1.2 um from a bottom plate and 1.34 um from capm, and
@@ -664,8 +732,9 @@ proc logic::draw {ox oy} {
     }
 
     # SUPPLY EXITS
-    # VSS rails are joined at the right end, and VDD leaves beside them.
-    set vssx 32.45
+    # VSS rails are joined at the right end. VDD leaves below the primed latch, where
+    # the lower rows have already ended.
+    set vssx 36.65
     rect metal2 $vssx [expr {$vss1 - 0.24}] [expr {$vssx + 1.0}] [expr {$vss2 + 0.24}]
     rect via1 [expr {$vssx + 0.1}] [expr {$vss1 - 0.13}] [expr {$vssx + 0.9}] [expr {$vss1 + 0.13}]
     rect via1 [expr {$vssx + 0.1}] [expr {$vss2 - 0.13}] [expr {$vssx + 0.9}] [expr {$vss2 + 0.13}]
@@ -680,8 +749,8 @@ proc logic::draw {ox oy} {
         DET metal2 $det 0.4  RST metal2 $rst 0.4  GOFF metal2 $goff 0.4 \
         VSS metal2 1.05 0.4  VDD metal2 [expr {$vddx + 0.75}] 0.4 \
         OUT metal2 0.2 $L1  GATE metal2 0.2 $L0  VCON metal3 0.2 14.0 \
-        CRST metal3 $crst [expr {$height - 0.2}]  HOLD metal2 $hold $L0 \
-        armed metal2 9.5 $L4  req metal2 26.5 $L0  primed metal2 30.5 $M0] {
+        CRST metal3 $crst [expr {$height - 0.2}]  HOLD metal2 $hold $L4 \
+        armed metal2 9.5 $L4  req metal2 26.5 $L0  primed metal2 [expr {$primed + 1.0}] $M0  timer metal2 21.0 $M1] {
         label $text $layer $xl $yl
     }
     snap $snapping

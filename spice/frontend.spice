@@ -8,22 +8,11 @@
 * ANODE SIDE
 xpquench ANODE VDD VSS pquench
 xaquench ANODE QG VEX aquench
-xsense ANODE QG DET NOVDD VEX VDD VSS sense
-xresetdrv RST DET GOFF ANODE QG NOVDD VDD VEX VSS rstx goffx rstxb resetdrv
+xsense ANODE QG DET DETR NOVDD VEX VDD VSS sense
+xresetdrv RST DETR GOFF ANODE QG NOVDD VDD VEX VSS rstx goffx rstxb resetdrv
 
 * TIMING AND LOGIC
 xholdoff DET VCON HOLD VDD VSS timer holdoff
 xpixlogic DET HOLD CRST GATE RST GOFF OUT VDD VSS armed req primed pixlogic
-
-* ESTIMATED WIRE LOADS
-* Removed net by net once the front end is drawn and extracted.
-cwire_anode ANODE VSS 10f
-cwire_qg QG VSS 3f
-cwire_det DET VSS 3f
-cwire_hold HOLD VSS 2f
-cwire_rst RST VSS 3f
-cwire_goff GOFF VSS 3f
-cwire_novdd NOVDD VSS 2f
-cwire_rstx rstx VSS 2f
 
 .ends frontend

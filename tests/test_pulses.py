@@ -213,6 +213,21 @@ class PremiseTest(PulsesTestCase):
         self.assertIn("CRST edge at 30.000 ns", output)
         self.assertNotIn("CRST edge at 20.000 ns", output)
 
+    def held_avalanche(self, reset_started):
+        waveforms = counted(10.0).trapezoid("crst", 19.95, 20.05, 24.95, 25.05, 1.8)
+        fall = (20.5, 21.5) if reset_started else (40.0, 41.0)
+        waveforms.trapezoid("anode", 10.0, 10.5, fall[0], fall[1], 3.3)
+        waveforms.photon(20.98).avalanche(21.0).pulse(22.5)
+        return waveforms.trapezoid("anode", 21.2, 21.5, 35.0, 36.0, 3.3)
+
+    def test_clocked_avalanche_during_the_reset(self):
+        self.assertEqual(self.figures("clocked", self.held_avalanche(True))["count_error"], 0)
+
+    def test_clocked_avalanche_without_a_reset(self):
+        figures, output = self.assertFails("clocked", self.save(self.held_avalanche(False)), code=1)
+        self.assertNotIn("count_error", figures)
+        self.assertIn("CRST edge at 20.000 ns", output)
+
     def test_clocked_edge_outside_holdoff(self):
         waveforms = counted(10.0).trapezoid("crst", 29.95, 30.05, 34.95, 35.05, 1.8)
         self.assertEqual(self.figures("clocked", waveforms)["count_error"], 0)
@@ -365,6 +380,15 @@ class GatedTest(PulsesTestCase):
         waveforms.trapezoid("rstx", 100.0, 100.1, 100.95, 101.05, 3.3)
         waveforms.trapezoid("rstx", 200.0, 200.1, 201.45, 201.55, 3.3)
         self.assertAlmostEqual(self.figures("gated", waveforms)["window_start_ns"], 1.53, places=3)
+
+    def test_window_start_skips_a_photon_in_the_reset(self):
+        waveforms = self.windows()
+        waveforms.trapezoid("anode", 49.9, 50.0, 100.75, 100.85, 3.3)
+        waveforms.trapezoid("anode", 149.9, 150.0, 205.85, 205.95, 3.3)
+        waveforms.trapezoid("rstx", 100.0, 100.1, 101.15, 101.25, 3.3)
+        waveforms.trapezoid("rstx", 205.0, 205.1, 205.95, 206.05, 3.3)
+        waveforms.photon(200.48).avalanche(200.5).pulse(201.1)
+        self.assertAlmostEqual(self.figures("gated", waveforms)["window_start_ns"], 1.23, places=3)
 
     def test_window_start_never_armed(self):
         waveforms = self.windows().trapezoid("anode", 49.9, 50.0, 400.0, 400.0, 3.3)

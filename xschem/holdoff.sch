@@ -62,15 +62,26 @@ C {devices/lab_pin.sym} 1220 100 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1220 70 0 1 {name=l31 sig_type=std_logic lab=timerb}
 C {devices/lab_pin.sym} 1220 130 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {0.5 um2 for matching} 1270 90 0 0 0.2 0.2 {}
-T {HOLD DRIVER} 1740 -220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=Mholdp W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=Mholdp W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -100 0 0 {name=l33 sig_type=std_logic lab=timerb}
 C {devices/lab_pin.sym} 1820 -100 0 1 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1820 -130 0 1 {name=l35 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 1820 -70 0 1 {name=l36 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 1820 -70 0 1 {name=l36 sig_type=std_logic lab=holdup}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=Mholdn W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 100 0 0 {name=l37 sig_type=std_logic lab=timerb}
 C {devices/lab_pin.sym} 1820 100 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1820 70 0 1 {name=l39 sig_type=std_logic lab=HOLD}
 C {devices/lab_pin.sym} 1820 130 0 1 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/iopin.sym} -400 -120 0 0 {name=p6 lab=timer}
+T {HOLD NOR} 1740 -220 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 -100 0 0 {name=Mholdp2 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 -100 0 0 {name=l3000 sig_type=std_logic lab=detb}
+C {devices/lab_pin.sym} 2120 -100 0 1 {name=l3001 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2120 -130 0 1 {name=l3002 sig_type=std_logic lab=holdup}
+C {devices/lab_pin.sym} 2120 -70 0 1 {name=l3003 sig_type=std_logic lab=HOLD}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=Mholdn2 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2080 100 0 0 {name=l3004 sig_type=std_logic lab=detb}
+C {devices/lab_pin.sym} 2120 100 0 1 {name=l3005 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2120 70 0 1 {name=l3006 sig_type=std_logic lab=HOLD}
+C {devices/lab_pin.sym} 2120 130 0 1 {name=l3007 sig_type=std_logic lab=VSS}
+T {DET low clears HOLD in two stages, before the reset can let go} 2210 -120 0 0 0.25 0.25 {}

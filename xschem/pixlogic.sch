@@ -279,7 +279,7 @@ C {devices/lab_pin.sym} 2580 640 0 0 {name=l197 sig_type=std_logic lab=outb}
 C {devices/lab_pin.sym} 2620 640 0 1 {name=l198 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2620 610 0 1 {name=l199 sig_type=std_logic lab=OUT}
 C {devices/lab_pin.sym} 2620 670 0 1 {name=l200 sig_type=std_logic lab=VSS}
-T {detb also drives detl} 70 -110 0 0 0 0.25 0.25 {}
+T {detb also drives detl} 70 -110 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 -100 0 0 {name=Mdetlp W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 3180 -100 0 0 {name=l2000 sig_type=std_logic lab=detb}
 C {devices/lab_pin.sym} 3220 -100 0 1 {name=l2001 sig_type=std_logic lab=VDD}
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 3180 100 0 0 {name=l2004 sig_type=std_logic lab=detb}
 C {devices/lab_pin.sym} 3220 100 0 1 {name=l2005 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3220 70 0 1 {name=l2006 sig_type=std_logic lab=detl}
 C {devices/lab_pin.sym} 3220 130 0 1 {name=l2007 sig_type=std_logic lab=VSS}
-T {DET for the REQ flop, kept off the DET net} 3310 -110 0 0 0 0.25 0.25 {}
+T {DET for the REQ flop, kept off the DET net} 3310 -110 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 -100 0 0 {name=p10 lab=armed}
 C {devices/iopin.sym} -400 -70 0 0 {name=p11 lab=req}
 C {devices/iopin.sym} -400 -40 0 0 {name=p12 lab=primed}

@@ -23,7 +23,7 @@ C {devices/lab_pin.sym} 20 -40 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l7 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l8 sig_type=std_logic lab=rstbdn}
 T {RST LEVEL SHIFTER} 340 -300 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -190 0 0 {name=MPRSTXB W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -190 0 0 {name=MPRSTXB W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -190 0 0 {name=l9 sig_type=std_logic lab=rstx}
 C {devices/lab_pin.sym} 420 -190 0 1 {name=l10 sig_type=std_logic lab=VEX}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l11 sig_type=std_logic lab=rstxbup}
@@ -39,12 +39,12 @@ C {devices/lab_pin.sym} 420 -70 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l19 sig_type=std_logic lab=rstxb}
 C {devices/lab_pin.sym} 420 -40 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {beats latch at VDD 1.62 V} 510 -90 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -70 0 0 {name=MNRSTX W=10 L=0.5 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -70 0 0 {name=MNRSTX W=12 L=0.5 nf=1 mult=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -70 0 0 {name=l21 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l23 sig_type=std_logic lab=rstx}
 C {devices/lab_pin.sym} 720 -40 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -70 0 0 {name=MNRSTPRESET W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -70 0 0 {name=MNRSTPRESET W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -70 0 0 {name=l25 sig_type=std_logic lab=NOVDD}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l27 sig_type=std_logic lab=rstx}
@@ -163,20 +163,20 @@ C {devices/lab_pin.sym} 780 1300 0 0 {name=l135 sig_type=std_logic lab=novddb}
 C {devices/lab_pin.sym} 820 1300 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 1270 0 1 {name=l137 sig_type=std_logic lab=NOVDD}
 C {devices/lab_pin.sym} 820 1330 0 1 {name=l138 sig_type=std_logic lab=VSS}
-C {devices/ipin.sym} -400 40 0 0 {name=p9 lab=DET}
-T {RST AND DET NAND} -60 -240 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -160 0 0 {name=MPRSTB2 W=6 L=0.15 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2380 -160 0 0 {name=l1000 sig_type=std_logic lab=DET}
+C {devices/ipin.sym} -400 40 0 0 {name=p9 lab=DETR}
+T {RST AND DET NAND} -60 -240 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 -160 0 0 {name=MPRSTB2 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2380 -160 0 0 {name=l1000 sig_type=std_logic lab=DETR}
 C {devices/lab_pin.sym} 2420 -160 0 1 {name=l1001 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -190 0 1 {name=l1002 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2420 -130 0 1 {name=l1003 sig_type=std_logic lab=rstb}
 C {sky130_fd_pr/nfet_01v8.sym} 2400 -40 0 0 {name=MNRSTB2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 2380 -40 0 0 {name=l1004 sig_type=std_logic lab=DET}
+C {devices/lab_pin.sym} 2380 -40 0 0 {name=l1004 sig_type=std_logic lab=DETR}
 C {devices/lab_pin.sym} 2420 -40 0 1 {name=l1005 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 -70 0 1 {name=l1006 sig_type=std_logic lab=rstbdn}
 C {devices/lab_pin.sym} 2420 -10 0 1 {name=l1007 sig_type=std_logic lab=VSS}
-T {DET falling releases the reset in one stage} 2510 -180 0 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -160 0 0 {name=MPRSTXB2 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {DET falling releases the reset in one stage} 2510 -180 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -160 0 0 {name=MPRSTXB2 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2680 -160 0 0 {name=l1008 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 2720 -160 0 1 {name=l1009 sig_type=std_logic lab=VEX}
 C {devices/lab_pin.sym} 2720 -190 0 1 {name=l1010 sig_type=std_logic lab=VEX}
@@ -186,8 +186,8 @@ C {devices/lab_pin.sym} 2680 -40 0 0 {name=l1012 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 2720 -40 0 1 {name=l1013 sig_type=std_logic lab=VEX}
 C {devices/lab_pin.sym} 2720 -70 0 1 {name=l1014 sig_type=std_logic lab=VEX}
 C {devices/lab_pin.sym} 2720 -10 0 1 {name=l1015 sig_type=std_logic lab=rstxup}
-T {input-gated pull-ups: each NMOS fights a starved PMOS} 2810 -180 0 0 0 0.25 0.25 {}
-T {drives the reset NMOS gate directly} 810 -210 0 0 0 0.25 0.25 {}
+T {input-gated pull-ups: each NMOS fights a starved PMOS} 2810 -180 0 0 0.25 0.25 {}
+T {drives the reset NMOS gate directly} 810 -210 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=rstx}
 C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=goffx}
 C {devices/iopin.sym} -400 130 0 0 {name=p12 lab=rstxb}

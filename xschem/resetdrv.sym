@@ -15,8 +15,8 @@ L 4 -100 -70 -80 -70 {}
 B 5 -102.5 -72.5 -97.5 -67.5 {name=RST dir=in}
 T {RST} -75 -76 0 0 0.2 0.2 {}
 L 4 -100 -50 -80 -50 {}
-B 5 -102.5 -52.5 -97.5 -47.5 {name=DET dir=in}
-T {DET} -75 -56 0 0 0.2 0.2 {}
+B 5 -102.5 -52.5 -97.5 -47.5 {name=DETR dir=in}
+T {DETR} -75 -56 0 0 0.2 0.2 {}
 L 4 -100 -30 -80 -30 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=GOFF dir=in}
 T {GOFF} -75 -36 0 0 0.2 0.2 {}

@@ -20,6 +20,9 @@ T {QG} 75 -66 0 1 0.2 0.2 {}
 L 4 80 -40 100 -40 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=DET dir=out}
 T {DET} 75 -46 0 1 0.2 0.2 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=DETR dir=out}
+T {DETR} -75 -26 0 0 0.2 0.2 {}
 L 4 -100 -40 -80 -40 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=NOVDD dir=in}
 T {NOVDD} -75 -46 0 0 0.2 0.2 {}

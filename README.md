@@ -17,42 +17,48 @@ Baoqen is the quench-and-reset front end of one SPAD pixel for a single-photon o
                 (shifters, reset NMOS, gate-OFF pull-down, VDD-absent detector)
 ```
 
-The leaf blocks are xschem schematics in `xschem/`, and the top (`spice/frontend.spice`) is hand-written SPICE. The datasheet is `doc/datasheet.md`.
+The leaf blocks are xschem schematics in `xschem/`, and the top (`spice/frontend.spice`) is hand-written SPICE. The whole front end is drawn as one Magic cell by `layout/frontend.tcl`, which places the anode side (`layout/anode.tcl`) below the logic side (`layout/logic.tcl`) and wires them across a short channel. The drawn cell is 2522 um2 (43.8 um by 57.6 um, `frontend.area_um2` in the run below). The datasheet is `doc/datasheet.md`.
+
+![Layout of the front end](doc/frontend_layout.png)
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), in one run of `signoff run signoff/baoqen.toml` on this revision, which is the run that CI makes. The bench that made each row is named in the first column.
+Every figure below comes from the extracted layout (Magic, capacitance only), in one run of `signoff run signoff/baoqen.toml` on this revision, which is the run that CI makes. The release row comes from the run of `signoff run signoff/frontend.toml`, which also checks DRC and LVS. The bench that made each row is named in the first column.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
-| Dead time at VCON 0.2 V (event), ns | at most 10 | 3.95 | 5.61 | 6.33 | 3.40 |
-| Dead time at VCON 0.2 V, stretch (event), ns | at most 5 at tt | 3.95 | | | |
-| Dead time ratio, VCON 1.0 V over 0.2 V (sweep) | at least 3 | 10.1 | 187 | 20.7 | 3.93 |
-| Smallest dead-time step over the VCON sweep (sweep), ns | at least 0.01 at tt | 1.28 | 3.43 | 2.74 | 0.61 |
-| Onset to output edge (event), ns | at most 1.5 | 0.72 | 1.09 | 1.03 | 0.58 |
-| Reset start to anode armed (event), ns | at most 3 | 0.67 | 0.70 | 0.93 | 0.62 |
+| Dead time at VCON 0.2 V (event), ns | at most 10 | 4.99 | 7.18 | 7.89 | 4.23 |
+| Dead time at VCON 0.2 V, stretch (event), ns | at most 5 at tt | 4.99 | | | |
+| Dead time ratio, VCON 1.0 V over 0.2 V (sweep) | at least 3 | 9.22 | 169 | 19.0 | 3.67 |
+| Smallest dead-time step over the VCON sweep (sweep), ns | at least 0.01 at tt | 1.47 | | | |
+| Onset to output edge (event), ns | at most 1.5 | 0.79 | 1.00 | 1.06 | 0.69 |
+| Reset start to anode armed (event), ns | at most 3 | 0.76 | 0.95 | 1.08 | 0.67 |
+| Anode armed to reset released (event, `frontend.toml`), ns | at most 0.5 | 0.21 | 0.31 | 0.31 | 0.16 |
+| Anode undershoot after the reset (event), % of VEX | at most 5 | 3.85 | 3.19 | 3.87 | 3.69 |
 | Photon burst, count error (burst) | 0 | 0 | 0 | 0 | 0 |
 | Gated mode, false pulses (gated) | 0 | 0 | 0 | 0 | 0 |
 | Start-up in either ramp order, count error (startup) | 0 | 0 | 0 | 0 | 0 |
-| Dead-time sigma over mean at VCON 0.6 V, 50 samples (mismatch) | at most 4% at tt | 0.92% | | | |
-| Power at 50 Mcount/s (power), uW | at most 350 at tt | 85.3 | | | |
+| Dead-time sigma over mean at VCON 0.6 V, 50 samples (mismatch) | at most 4% at tt | 0.74% | | | |
+| Power at 50 Mcount/s (power), uW | at most 350 at tt | 150 | | | |
 | Clock-driven at VCON 1.0 V, count error (clocked) | 0 | 0 | 0 | 0 | 0 |
 | Photon during the reset, count error (lockup) | 0 | 0 | 0 | 0 | 0 |
 | GATE falling across a reset, count error (gatefall) | 0 | 0 | 0 | 0 | 0 |
 
-The specification sets dead time, onset, reset and power on the extracted layout. Until the front end is drawn they are judged on the schematic, and that item stands in `signoff/pending` with the other parts not built yet: the SystemVerilog pixel model and its agreement and rate rows, the OOK record, the sequencer with its benches and flow, the layout, the crossing runs and three of the planted faults.
+Dead time runs from the avalanche onset to the later of the anode back within 5% of VEX and the reset NMOS gate below 20% of VEX. The rows of the SystemVerilog pixel model, its rate test, the sequencer and its flow are not built yet and stand in `signoff/pending`, with the OOK record, the planted faults still to come, and two planted sense-stage slips that the drawn layout no longer lets through to the simulation (listed as misses). The crossings of the supply, temperature and process ranges are recorded in `doc/crossings.md`.
 
 ## Set-up
 
-The project needs the tools of this machine: ngspice 45, xschem, Python 3, make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the tools of this machine: ngspice 45, xschem, Magic, Netgen, KLayout, Python 3, make, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a last line of SIGNOFF PASS from `signoff` is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Run the photon burst at the typical corner, which prints the avalanches and the output pulses:
 
 ```
-make netlists && signoff sim signoff/baoqen.toml burst --corner tt
+make && signoff sim signoff/baoqen.toml burst --corner tt
 ```
 
-Run the tests (the SPAD model's test, the tests of the pulse counter, and `signoff run` on every configuration in `signoff/`):
+`make` builds the leaf netlists, the front end's netlist for LVS and the layout (`build/layout/frontend.gds`). `make layout-picture` redraws the picture above from it, and `make crossings` runs the benches at the crossings outside CI.
+
+Run the tests (the SPAD model's test, the tests of the pulse counter and the timing measure, and `signoff run` on every configuration in `signoff/`):
 
 ```
 make test

@@ -2,13 +2,12 @@
 
 The front end is closed at four locked corners (tt, ss_cold, ss_hot and ff_hot). The specification's ranges (VDD 1.62 to 1.98 V, VEX 3.0 to 3.6 V, -20 to 85 C) also allow points that none of those corners takes, such as a skewed process, a low VDD with a high VEX, or passives that move against the transistors. We ran the four shortest benches (event, sweep, burst and gated) once at twelve of these crossings, against the same limits as the locked rows.
 
-## Run
+## Runs
 
-- Command `make crossings`, which builds the leaf netlists and runs `signoff run benches/crossings.toml`.
-- Run on 2026-12-20 at revision 5efb807. The leaf schematics, the top and the bench decks were those of that revision.
-- Every figure comes from the schematic netlists with the estimated wire loads, because the front end is not drawn yet.
-- Wall time 5 min 46 s on the machine's 8 cores, of which the spec check took 345 s.
-- Verdict SIGNOFF FAIL, with 5 of 8 rows met. All three misses are at ff_cold_high.
+The run was made twice with `make crossings`, which builds the front end and runs `signoff run benches/crossings.toml`.
+
+- The first run, on 2026-12-20 at revision 5efb807, simulated the schematic netlists with the estimated wire loads, before the front end was drawn. It took 5 min 46 s on the machine's 8 cores and ended SIGNOFF FAIL, with 5 of 8 rows met. All three misses were at ff_cold_high, and came from the benches' operating point (see First run below).
+- The second run, on 2026-12-20 on the revision that adds the layout, simulated the netlist that Magic extracts from the drawn front end (capacitance only), with the kit's own layout of the inverter that loads OUT. It took 9 min 24 s and ended SIGNOFF PASS, with all 8 rows met at all twelve crossings. Its figures are the Results below.
 
 The configuration is kept out of signoff/, so CI does not run it. It includes neither limits file, because their corners would add up with the crossings. Its rows are copies of the locked rows onset, reset_recovery, deadtime_0v2, deadtime_ratio, function and gated, and of the project rows release and undershoot, with the same limits. Its lock check passed, with the note that the configuration includes no locked limits file and that its limits are therefore its own. The copies must be kept equal to the locked rows by hand.
 
@@ -41,6 +40,45 @@ Note that the kit's sf section gives fast NMOS and slow PMOS, although the heade
 The names above are the kit's. Because each skewed point is run in both skews, no combination is left out.
 
 ## Results
+
+Second run, extracted layout. Event bench, burst and gated counts, and the ratio from the sweep.
+
+| Crossing | Onset (ns), max 1.5 | Reset recovery (ns), max 3 | Release (ns), max 0.5 | Dead time at VCON 0.2 V (ns), max 10 | Undershoot (%), max 5 | Dead-time ratio, min 3 | Burst count error, 0 | Gated false pulses, 0 |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold | 0.937 | 0.770 | 0.241 | 6.57 | 3.33 | 437 | 0 | 0 |
+| fs_cold | 0.848 | 0.941 | 0.308 | 5.75 | 3.06 | 17.4 | 0 | 0 |
+| sf_hot_low | 0.957 | 0.905 | 0.243 | 7.03 | 3.85 | 28.8 | 0 | 0 |
+| fs_hot_low | 0.937 | 1.04 | 0.292 | 7.03 | 3.84 | 7.29 | 0 | 0 |
+| sf_hot_high | 0.746 | 0.701 | 0.170 | 4.85 | 3.63 | 5.31 | 0 | 0 |
+| fs_hot_high | 0.750 | 0.774 | 0.194 | 4.80 | 3.71 | 3.35 | 0 | 0 |
+| ff_hot_low | 0.841 | 0.861 | 0.224 | 6.02 | 3.90 | 9.21 | 0 | 0 |
+| ff_cold_high | 0.625 | 0.569 | 0.156 | 3.32 | 3.79 | 5.33 | 0 | 0 |
+| ss_rc_low | 1.06 | 1.08 | 0.308 | 7.20 | 3.87 | 18.4 | 0 | 0 |
+| ff_rc_high | 0.685 | 0.674 | 0.161 | 4.58 | 3.69 | 3.79 | 0 | 0 |
+| tt_low_high | 0.892 | 0.869 | 0.264 | 6.25 | 3.27 | 24.1 | 0 | 0 |
+| tt_high_low | 0.729 | 0.753 | 0.196 | 4.34 | 4.33 | 4.99 | 0 | 0 |
+
+Second run, sweep bench, dead time against VCON (ns).
+
+| Crossing | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V |
+|---|---|---|---|---|---|
+| sf_cold | 6.56 | 10.8 | 25.3 | 122 | 2870 |
+| fs_cold | 5.74 | 7.97 | 13.5 | 29.8 | 99.7 |
+| sf_hot_low | 7.03 | 10.2 | 18.3 | 44.9 | 203 |
+| fs_hot_low | 7.03 | 9.03 | 13.3 | 23.3 | 51.2 |
+| sf_hot_high | 4.84 | 5.92 | 8.13 | 13.0 | 25.7 |
+| fs_hot_high | 4.80 | 5.55 | 7.00 | 9.90 | 16.1 |
+| ff_hot_low | 6.02 | 7.93 | 12.2 | 22.8 | 55.4 |
+| ff_cold_high | 3.32 | 3.98 | 5.43 | 8.80 | 17.7 |
+| ss_rc_low | 7.20 | 9.96 | 16.7 | 36.9 | 132 |
+| ff_rc_high | 4.58 | 5.39 | 6.98 | 10.2 | 17.4 |
+| tt_low_high | 6.24 | 8.94 | 15.8 | 37.4 | 150 |
+| tt_high_low | 4.34 | 5.20 | 7.02 | 11.1 | 21.6 |
+
+## First run, on the schematic
+
+Misses are in bold.
+
 
 Event bench, burst and gated counts, and the ratio from the sweep. Misses are in bold.
 
@@ -93,7 +131,7 @@ Burst and gated benches, counts. The burst has 40 photons at every crossing.
 | tt_low_high | 23 | 23 | 0 | 0 | 23 | 12 | 23 | 34 |
 | tt_high_low | 29 | 29 | 0 | 0 | 23 | 12 | 23 | 35 |
 
-## Failure at ff_cold_high
+### Failure at ff_cold_high
 
 The three misses at ff_cold_high (ff, VDD 1.98 V, VEX 3.6 V, -20 C) come from the benches' operating point and not from the circuit. Each bench at this crossing started its transient halfway through a detection.
 
@@ -121,22 +159,17 @@ The same decks with two more nodes in the `.nodeset` converge at once to the idl
 
 We ran the event bench with the changed deck at the other eleven crossings as well. The figures equal the crossing run's to five digits, because those operating points converged without help. The startup bench, which ramps the real supplies in both orders, counts 0 at ff_cold_high (12 avalanches, 12 pulses, 24 photons, schematic, `signoff sim` at that crossing), so a real power-up reaches the idle state there.
 
-Proposed fix, in the benches only:
-
-- Add `v(xpix.xdut.det)=0 v(xpix.xdut.xholdoff.timer)=0` to the `.nodeset` of the event, burst and gated decks, and the same two nodes for each of the five pixels of the sweep deck. The clocked, lockup, gatefall, mismatch and power decks carry the same `.nodeset` line and should get the same change, although the crossings do not run them.
-- The timer is an inner node of the hold-off block. It will not keep its name in the flat extracted netlist unless it is brought to the top level and labelled in the layout, as was done for the reset NMOS gate, and ngspice drops a `.nodeset` on a missing name with only a warning.
-- The post scripts can check that each pixel is idle at time zero (ANODE below 5% of VEX and OUT below VDD/2) and withhold the figures otherwise. The event bench here printed passing figures from a run that began mid-detection, and only the burst and gated counts showed it.
+The benches now steer DET and the timing node to 0 V as well, the timing node is a net of the top level (`xdut.timer`), labelled in the layout so that the `.nodeset` finds it in the extracted netlist, and the timing measure refuses a run whose pixel is not idle at time zero. The second run needed no fallback at any crossing.
 
 ## Close margins
 
-- Undershoot is 4.38% against 5% at tt_high_low, the smallest margin of any met row. It grows as the reset NMOS gate falls faster, and it is judged as a share of VEX. At tt_high_low the gate falls in 95 ps (90 to 10%) against 212 ps at tt_low_high, and the anode dips to -0.131 V, which is more of 3.0 V than the -0.139 V at ff_rc_high is of 3.6 V.
-- Release is 0.415 ns against 0.5 ns at ss_rc_low (ss, 85 C, VDD 1.62 V, VEX 3.0 V), where the reset path is slowest.
-- The dead-time ratio is 3.46 against 3 at fs_hot_high. The fs section gives the fastest starving PMOS, and with VDD at 1.98 V and 85 C the hold-off at VCON 1.0 V is the shortest of the set (14.1 ns), while the fixed phases keep the dead time at VCON 0.2 V at 4.07 ns. ff_rc_high comes next at 3.91.
-- The dead time at VCON 1.0 V is 2457 ns at sf_cold, where the starving PMOS is slowest. The sweep stops at 3 us and fails there, so the margin is 0.54 us. The ratio row itself is met by far (450), but a later change or the extracted wiring can push this pixel past the stop, and the sweep would then print no figure at this crossing.
-- At ss_rc_low the gated bench classes 11 of the photons that land in the reset after gate-ON as forbidden rather than optional, because they started no avalanche. None of them gave a pulse, and the due photons all did.
+In the second run, on the extracted layout:
+
+- The dead time at VCON 1.0 V is 2870 ns at sf_cold, where the starving PMOS is slowest. The sweep stops at 3 us and fails there, so the margin is only 0.13 us. The ratio row itself is met by far (437), but a small change that slows the hold-off at this crossing would leave the sweep without a figure here.
+- The dead-time ratio is 3.35 against 3 at fs_hot_high, where the starving PMOS is fastest and the hold-off at VCON 1.0 V is the shortest of the set (16.1 ns).
+- Undershoot is 4.33% against 5% at tt_high_low, where VEX is 3.0 V and the reset gate falls fastest.
+- Onset is at most 1.06 ns and the release at most 0.31 ns (both at ss_rc_low), against 1.5 and 0.5 ns.
 
 ## Not covered
 
-- Only the event, sweep, burst and gated benches were run at the crossings. Startup was run once more at ff_cold_high, as described above. Clocked, lockup, gatefall, mismatch and power were not run.
-- The crossings were run on the schematic. They must be run again on the extracted front end once it is drawn.
-- The decks were not changed. The figures with the extra nodes come from scratch copies of the decks, and the crossing run stands as recorded until the change is made and the run is repeated.
+- Only the event, sweep, burst and gated benches were run at the crossings. Clocked, lockup, gatefall, mismatch, power and startup were not, except startup once at ff_cold_high in the first run. The lockup case, an avalanche held by the reset, is the slowest pulse of the design (1.88 ns after its onset at ss_hot, against the 2.0 ns window of the pulse counter). Outside the configuration, the lockup bench was run once with `signoff sim` at ss_rc_low, fs_hot_low and sf_hot_low on the extracted layout, and counted 0 at each. With its photon moved to 97% of VEX, in a scratch copy of the deck, the pulse came at most 1.88 ns after its onset (ss_rc_low).

@@ -54,3 +54,27 @@ With the shifter driving the reset gate, the event bench stopped at typical with
 
 ## Start-up preset on the reset gate read as leakage
 Presetting the RST latch on rstx, which is now the reset NMOS gate, held the reset on in the operating point against the VDD-absent pull-down. The anode then began at 0 V and charged to VEX through the quench PMOS, and VEX averaged 99 uA over the first 10 ns. The latch is now preset on rstxb, so the pull-down acts in the operating point as it does at power-up, and the window stays at leakage.
+
+## Operating point fell back onto the balance point at ff and -20 C
+In the first crossing run, at ff with VDD 1.98 V, VEX 3.6 V and -20 C, ngspice's first solve failed and its fallback landed on the pixel's balance point (ANODE 1.53 V, QG 0.88 V, DET 0.95 V), with OUT high at time zero. The burst and gated benches counted the false start, and the sweep's pixel at VCON 1.0 V began with its timer near the trip, which gave a dead-time ratio of 1.08. Steering ANODE and QG was not enough. The benches now also steer DET and the timing node to 0 V, and the timing node is a net of the top level, so that the `.nodeset` still finds it in the flat extracted netlist. The timing measure also refuses a run that does not start idle.
+
+## Reset released before RST had cleared
+On the first extracted layout, RST fell 0.55 ns after DET at ss_hot, because HOLD cleared only once the timing capacitor had discharged, while the reset let go 0.29 ns after DET. A photon just after the release raises DET again about 0.3 ns later, and with RST still high the reset would take hold once more. HOLD is now a NOR of the ramp detector and the hold-off's own DET inverter, so it clears two stages after DET falls, well before DET can rise again.
+
+## Release and onset slowed by the drawn wiring
+The first extracted front end released the reset 0.51 ns after arming at ss_hot (limit 0.5 ns) and gave an onset of 1.39 ns at ss_cold (limit 1.5 ns). Magic found 6 to 15 fF of wiring on QG, DET, rstx and the NAND output, against the 2 to 3 fF estimated. Resizing on the extracted netlist brought the release to 0.40 ns and the onset to 1.20 ns: the sense inverter's PMOS from 2.5 to 3.5 um, the DET inverter's NMOS from 3 to 5 um and its PMOS pair from 5 and 16 um to 8 and 24 um, the release NMOS from 10 to 12 um and the NAND's PMOS from 6 to 8 um, with the reset NMOS first cut to 10 um and the VDD-absent preset to 2 um.
+
+## Avalanche held by the reset gave its pulse too late
+With the layout, the lockup bench at ss_hot counted 2: an avalanche that starts while the reset pulls the anode down is held until the anode is below the sense trip and the reset has let go, and its pulse came 2.18 ns after its onset, outside the 2.0 ns window. The thick DET inverter on 1.62 V took 0.8 ns to raise DET through about 40 fF of wiring and logic, and the 10 um reset NMOS held the anode only 0.37 V below the trip against the avalanche. A photon at 95% of VEX, just as the reset begins, is the slowest case. These attempts were measured on the extracted netlist with the lockup bench's photon moved to 95% of VEX (figures at ss_hot):
+
+1. A thin two-inverter buffer after the thick inverter, driving DET, with the release NAND on the buffer's input, the reset NMOS back to 12 um, the sense PMOS at 5 um and the DET inverter's PMOS pair at 12 and 48 um: 2.03 ns, drawn. The release NAND's 8 um PMOS and the wiring still loaded the thick inverter.
+2. The thick inverter split in two: a small one (1 um PMOS, 4 um NMOS) drives only the release NAND (DETR), and the NOR with the supply detectors (12 and 48 um PMOS, 1.5 um NMOS) drives only the buffer. The sense PMOS went to 7 um, which puts the trip near half of VEX. Drawn: 1.88 ns, with the release at 0.31 ns and onset at 1.06 ns at ss_hot.
+
+## CRST edge judged while a photon held the reset
+The clocked bench at ss_hot withheld its figure: a photon landed 1.2 ns after a CRST edge, while the reset it started was pulling the anode down, and the held avalanche kept the anode from arming within 3 ns. The edge had done its work. The check now also accepts an edge when an avalanche starts within 3 ns of it with the anode already below 95% of VEX, and that avalanche is matched to its own pulse.
+
+## Start-up latch fight over the leakage mean at ff_hot
+With VEX first and the RST latch preset on, VEX averaged 10.17 uA over the first 10 ns at ff_hot on the extracted layout, against 10 uA. The VDD-absent pull-down on rstx flips the latch at once, but the latch's far side rose through 1 um PMOS for 0.5 ns, while the reset gate's pull-up fought the pull-down. Those two PMOS are now 2 um wide.
+
+## Planted sense slips no longer reach the simulation
+Once every bench simulates the extracted layout, a slip planted in the schematic alone changes no figure, so sense_long_nmos, which spec:onset caught on the schematic, is no longer caught. Planted into the layout script's size table as well, an L of 5 um or the swapped widths break the script's wiring (ANODE shorts to VSS with the swap, and ANODE, VDD and VSS gain devices that are not theirs with the long gate), so the slip cannot be drawn. Both stay planted and are listed as misses.
