@@ -363,30 +363,27 @@ class GatedTest(PulsesTestCase):
         figures = self.figures("gated", waveforms)
         self.assertEqual((figures["due"], figures["false_pulses"]), (1, 1))
 
-    def test_window_start(self):
-        # GATE rises at 100 ns with the anode at VEX; the anode arms at 100.845 ns and the reset
-        # lets go at 101.23 ns, and after 200 ns it lets go at 201.03 ns and arms at 200.945 ns
+    def after_gate_on(self, ready):
+        """Gate-OFF at 50 and 150 ns; after each gate-ON the anode arms at the first time given
+        and the reset lets go at the second (ns, each edge 0.1 ns long)."""
         waveforms = self.windows()
-        waveforms.trapezoid("anode", 49.9, 50.0, 100.75, 100.85, 3.3)
-        waveforms.trapezoid("anode", 149.9, 150.0, 200.85, 200.95, 3.3)
-        waveforms.trapezoid("rstx", 100.0, 100.1, 101.15, 101.25, 3.3)
-        waveforms.trapezoid("rstx", 200.0, 200.1, 200.95, 201.05, 3.3)
+        for fall, (armed, released) in zip((50.0, 150.0), ready):
+            waveforms.trapezoid("anode", fall - 0.1, fall, armed - 0.095, armed + 0.005, 3.3)
+            waveforms.trapezoid("rstx", released - 1.2, released - 1.1, released - 0.08,
+                                released + 0.02, 3.3)
+        return waveforms
+
+    def test_window_start(self):
+        # ready 1.23 ns after the gate-ON at 100 ns and 1.03 ns after the one at 200 ns
+        waveforms = self.after_gate_on([(100.85, 101.23), (200.95, 201.03)])
         self.assertAlmostEqual(self.figures("gated", waveforms)["window_start_ns"], 1.23, places=3)
 
     def test_window_start_later_window_longest(self):
-        waveforms = self.windows()
-        waveforms.trapezoid("anode", 49.9, 50.0, 100.75, 100.85, 3.3)
-        waveforms.trapezoid("anode", 149.9, 150.0, 200.85, 200.95, 3.3)
-        waveforms.trapezoid("rstx", 100.0, 100.1, 100.95, 101.05, 3.3)
-        waveforms.trapezoid("rstx", 200.0, 200.1, 201.45, 201.55, 3.3)
+        waveforms = self.after_gate_on([(100.85, 101.03), (200.95, 201.53)])
         self.assertAlmostEqual(self.figures("gated", waveforms)["window_start_ns"], 1.53, places=3)
 
     def test_window_start_skips_a_photon_in_the_reset(self):
-        waveforms = self.windows()
-        waveforms.trapezoid("anode", 49.9, 50.0, 100.75, 100.85, 3.3)
-        waveforms.trapezoid("anode", 149.9, 150.0, 205.85, 205.95, 3.3)
-        waveforms.trapezoid("rstx", 100.0, 100.1, 101.15, 101.25, 3.3)
-        waveforms.trapezoid("rstx", 205.0, 205.1, 205.95, 206.05, 3.3)
+        waveforms = self.after_gate_on([(100.85, 101.23), (205.95, 206.03)])
         waveforms.photon(200.48).avalanche(200.5).pulse(201.1)
         self.assertAlmostEqual(self.figures("gated", waveforms)["window_start_ns"], 1.23, places=3)
 

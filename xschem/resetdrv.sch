@@ -164,7 +164,7 @@ C {devices/lab_pin.sym} 820 1300 0 1 {name=l136 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 820 1270 0 1 {name=l137 sig_type=std_logic lab=NOVDD}
 C {devices/lab_pin.sym} 820 1330 0 1 {name=l138 sig_type=std_logic lab=VSS}
 C {devices/ipin.sym} -400 40 0 0 {name=p9 lab=DETR}
-T {RST AND DET NAND} -60 -240 0 0 0.4 0.4 {}
+T {RST AND DETR NAND} -60 -240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 -160 0 0 {name=MPRSTB2 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2380 -160 0 0 {name=l1000 sig_type=std_logic lab=DETR}
 C {devices/lab_pin.sym} 2420 -160 0 1 {name=l1001 sig_type=std_logic lab=VDD}
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 2380 -40 0 0 {name=l1004 sig_type=std_logic lab=DETR}
 C {devices/lab_pin.sym} 2420 -40 0 1 {name=l1005 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2420 -70 0 1 {name=l1006 sig_type=std_logic lab=rstbdn}
 C {devices/lab_pin.sym} 2420 -10 0 1 {name=l1007 sig_type=std_logic lab=VSS}
-T {DET falling releases the reset in one stage} 2510 -180 0 0 0.25 0.25 {}
+T {DETR falling releases the reset in one stage} 2510 -180 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -160 0 0 {name=MPRSTXB2 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2680 -160 0 0 {name=l1008 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 2720 -160 0 1 {name=l1009 sig_type=std_logic lab=VEX}
