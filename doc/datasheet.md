@@ -77,7 +77,7 @@ The starving device runs from strong inversion at VCON 0.2 V into weak inversion
 The figures in these notes come from the extracted layout, in the run of `signoff run signoff/baoqen.toml` on this revision unless a note names another.
 
 - The reset lets go 0.16 to 0.31 ns after the anode arms (release row, `signoff run signoff/frontend.toml`). A photon in that tail starts an avalanche that the reset holds until it lets go, so its pulse comes late but is counted once.
-- A photon that lands while the reset pulls the anode down (the lockup bench) is held until the anode is below the sense trip and the reset has let go. Its pulse then comes up to 1.9 ns after its onset at ss_hot, for a photon just as the reset begins (1.88 ns, measured outside CI with the lockup bench's photon moved to 95% of VEX), against the 2.0 ns in which the pulse counter matches a pulse to its avalanche.
+- A photon that lands while the reset pulls the anode down (the lockup bench) is held until the anode is below the sense trip and the reset has let go. Its pulse then comes up to 1.9 ns after its onset at ss_hot, for a photon just as the reset begins (1.88 ns, measured outside CI with the lockup bench's photon moved to 97% of VEX), against the 2.0 ns in which the pulse counter matches a pulse to its avalanche.
 - The reset NMOS's channel charge pulls the anode 3.2% to 3.9% of VEX below ground as the reset turns off (undershoot row). The passive load brings it back over about 100 ns, so the next photon sees up to that much more excess bias.
 - Power at 50 Mcount/s is 150 uW at typical, against 85 uW on the first schematic, because the release and detection devices grew and Magic extracts 350 fF of wiring capacitance in all.
 - The crossing runs are in `doc/crossings.md`.

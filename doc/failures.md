@@ -68,7 +68,7 @@ The first extracted front end released the reset 0.51 ns after arming at ss_hot 
 With the layout, the lockup bench at ss_hot counted 2: an avalanche that starts while the reset pulls the anode down is held until the anode is below the sense trip and the reset has let go, and its pulse came 2.18 ns after its onset, outside the 2.0 ns window. The thick DET inverter on 1.62 V took 0.8 ns to raise DET through about 40 fF of wiring and logic, and the 10 um reset NMOS held the anode only 0.37 V below the trip against the avalanche. A photon at 95% of VEX, just as the reset begins, is the slowest case. These attempts were measured on the extracted netlist with the lockup bench's photon moved to 95% of VEX (figures at ss_hot):
 
 1. A thin two-inverter buffer after the thick inverter, driving DET, with the release NAND on the buffer's input, the reset NMOS back to 12 um, the sense PMOS at 5 um and the DET inverter's PMOS pair at 12 and 48 um: 2.03 ns, drawn. The release NAND's 8 um PMOS and the wiring still loaded the thick inverter.
-2. The thick inverter split in two: a small one (1 um PMOS, 4 um NMOS) drives only the release NAND (DETR), and the NOR with the supply detectors (12 and 48 um PMOS, 1.5 um NMOS) drives only the buffer. The sense PMOS went to 7 um, which puts the trip near half of VEX. Drawn: 1.88 ns, with the release at 0.31 ns and onset at 1.06 ns at ss_hot.
+2. The thick inverter split in two: a small one (1 um PMOS, 4 um NMOS) drives only the release NAND (DETR), and the NOR with the supply detectors (12 and 48 um PMOS, 1.5 um NMOS) drives only the buffer. The sense PMOS went to 7 um, which puts the trip near half of VEX. Drawn: 1.87 ns (1.88 ns with the photon at 97% of VEX), with the release at 0.31 ns and onset at 1.06 ns at ss_hot.
 
 ## CRST edge judged while a photon held the reset
 The clocked bench at ss_hot withheld its figure: a photon landed 1.2 ns after a CRST edge, while the reset it started was pulling the anode down, and the held avalanche kept the anode from arming within 3 ns. The edge had done its work. The check now also accepts an edge when an avalanche starts within 3 ns of it with the anode already below 95% of VEX, and that avalanche is matched to its own pulse.
