@@ -1,15 +1,16 @@
 CELLS := pquench aquench sense holdoff resetdrv pixlogic
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RUN := build/signoff/baoqen/spec
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists lvs-netlist layout layout-picture test unit spad-test signoff crossings clean
+.PHONY: all netlists lvs-netlist layout layout-picture plots model-test model-table ook sequencer-spice flow test unit spad-test sequencer-test signoff crossings clean
 
-all: netlists lvs-netlist layout
+all: netlists lvs-netlist layout sequencer-spice flow
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -41,14 +42,73 @@ PYTHON_EXE ?= python3
 layout-picture: build/layout/frontend.gds
 	$(PYTHON_EXE) layout/render.py $< doc/frontend_layout.png 700
 
+# DATASHEET CURVES
+# Drawn from the last whole run of signoff/baoqen.toml; matplotlib comes from the package
+# registry into a local environment, since plots are not part of CI.
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
+
+plots: $(PLOT_PYTHON)
+	@test -d $(RUN) || { echo "no run in $(RUN): run make signoff first"; exit 1; }
+	$(PLOT_PYTHON) doc/plots.py $(RUN) doc
+
+# PIXEL MODEL
+# The model's own Icarus checks: arrival generator, cycle behaviour and garbled tables.
+model-test:
+	python3 model/check.py
+
+# The committed table of the model, from the model bench's rows in the last whole run.
+model-table:
+	@test -d $(RUN)/model || { echo "no model bench in $(RUN): run make signoff first"; exit 1; }
+	python3 model/corners.py $(RUN)
+
+# The OOK record on the model, outside CI.
+ook:
+	python3 model/ook.py
+
+# SEQUENCER NETLIST
+# The synthesised sequencer as a subcircuit of kit cells, which the clocked and gated benches
+# simulate. Pins are connected by name against the kit's .subckt lines, because Yosys's own SPICE
+# writer guesses the pin order and leaves out the supplies. The subcircuit's ports are clk rst_n
+# mode_1 mode_0 width_1 width_0 phase_1 phase_0 gate crst VDD VSS.
+KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+sequencer-spice: build/rtl/sequencer.spice
+
+build/rtl/sequencer_cells.v: rtl/sequencer.sv rtl/synth.tcl
+	@mkdir -p build/rtl
+	yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
+
+build/rtl/sequencer.spice: build/rtl/sequencer_cells.v rtl/spice_netlist.py
+	python3 rtl/spice_netlist.py $< $(KIT_SPICE) $@ --ports "clk rst_n mode width phase gate crst"
+
+# SEQUENCER FLOW
+# The stock flow and its timing, into build/flow (a little over two minutes).
+FLOW_SOURCES := rtl/sequencer.sv flow/flow.sh flow/config.mk flow/sequencer.sdc flow/padding.tcl flow/sta.tcl
+
+flow: build/flow/sources.sha256
+
+build/flow/sources.sha256: $(FLOW_SOURCES)
+	flow/flow.sh build/flow
+
 # TESTS
-test: all unit spad-test signoff
+test: all unit spad-test model-test signoff
 
 unit:
 	python3 -m unittest discover -s tests -p 'test_*.py'
 
 spad-test:
 	tests/spad/run
+
+# The sequencer bench and reset test while working; signoff runs them in make test.
+sequencer-test: build/flow/sources.sha256
+	tb/run.sh bench | tail -1 | grep -qx 'failures = 0' || { echo "sequencer bench failed"; exit 1; }
+	tb/run.sh reset | tail -1 | grep -qx 'unknown_outputs = 0' || { echo "reset test failed"; exit 1; }
+	tb/run.sh reset build/flow/results/sky130hd/sequencer/base/6_final.v | tail -1 \
+		| grep -qx 'unknown_outputs = 0' || { echo "gate-level reset test failed"; exit 1; }
 
 signoff: all
 	@echo "Pending rows (signoff/pending):"

@@ -1,15 +1,17 @@
-* Baoqen clocked: photons under a bit clock, clock-driven, VCON 1.0 V
+* Baoqen clocked: photons under a bit clock, clock-driven from the sequencer, VCON 1.0 V
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/supplies.spice
+.include $ROOT/build/rtl/sequencer.spice
 .include $ROOT/tests/cases/clocked.spice
 
 * STIMULUS
+* Clock-driven: MODE 1, with WIDTH and PHASE at 0
 vvcon vcon_src 0 1.0
-vgate gate_src 0 {vdd}
-ecrst crst_src 0 crst_unit 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} {clock_start - 50p} 100p 100p {bit / 2 - 100p} {bit})
+erstn rstn_src 0 rstn_unit 0 {vdd}
 
-xpix ph vcon_src gate_src crst_src vdd vex hv vddload pixel
+xpix ph vcon_src clk_src rstn_src 0 vdd 0 0 0 0 vdd vex hv vddload pixel_sequenced
 
 * The loop of the quench PMOS and the sense inverter, with the hold-off behind it, has a
 * metastable operating point, so the operating point is steered to the idle state. An .ic would
@@ -26,8 +28,6 @@ let iav = i(v.xpix.xspad.vbranch)
 let anode = v(xpix.anode)
 let gate = v(xpix.gate)
 let crst = v(xpix.crst)
-let ivdd = -i(vsupply_vdd)
-let ivex = -i(vsupply_vex)
 set wr_singlescale
 set wr_vecnames
 wrdata clocked.dat out iav ph anode gate crst vdd vex

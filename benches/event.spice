@@ -25,9 +25,12 @@ let anode = v(xpix.anode)
 let rstx = v(xpix.xdut.rstx)
 let out = v(xpix.out)
 let rst = v(xpix.xdut.rst)
+let qg = v(xpix.xdut.qg)
+let det = v(xpix.xdut.det)
+let hold = v(xpix.xdut.hold)
 set wr_singlescale
 set wr_vecnames
-wrdata event.dat iav anode rstx out rst vdd vex
+wrdata event.dat iav anode rstx out rst qg det hold vdd vex
 quit
 .endc
 .end

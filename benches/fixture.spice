@@ -14,3 +14,20 @@ rcrst CRSTSRC crst 500
 cout out 0 10f
 xload out 0 0 VDDLOAD VDDLOAD outb sky130_fd_sc_hd__inv_1
 .ends pixel
+
+* The same pixel with GATE and CRST from the synthesised sequencer (build/rtl/sequencer.spice,
+* which the bench includes). The sequencer's kit cells share the pixel's VDD and so count in its
+* supply current. The bit clock and rst_n come from 500 Ohm drivers, and the bench ties MODE,
+* WIDTH and PHASE to the rails.
+
+.subckt pixel_sequenced PH VCONSRC CLKSRC RSTNSRC MODE1 MODE0 WIDTH1 WIDTH0 PHASE1 PHASE0
++ VDD VEX HV VDDLOAD
+xdut anode out vcon gate crst VDD VEX 0 frontend
+xspad HV anode PH spad
+xsequencer clk rst_n MODE1 MODE0 WIDTH1 WIDTH0 PHASE1 PHASE0 gate crst VDD 0 sequencer
+rvcon VCONSRC vcon 10k
+rclk CLKSRC clk 500
+rrstn RSTNSRC rst_n 500
+cout out 0 10f
+xload out 0 0 VDDLOAD VDDLOAD outb sky130_fd_sc_hd__inv_1
+.ends pixel_sequenced

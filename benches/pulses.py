@@ -246,10 +246,12 @@ def rearm_complaints(record):
             continue
         # A photon that lands while the reset pulls the anode down starts an avalanche that the
         # reset holds, so the anode cannot arm. The reset has still begun, which is what the
-        # edge must do, and the avalanche is matched to its own pulse.
-        if any(edge < onset <= edge + REARM_WINDOW
-               and record.at(anode, onset) < HOLDOFF_FRACTION * record.at(vex, onset)
-               for onset in avalanche_times):
+        # edge must do, and the avalanche is matched to its own pulse. The SPAD latches from
+        # 0.1 V below VEX, so the onset can come before the anode is below 95% of VEX, and the
+        # fall is looked for over the whole window.
+        pulled = any(edge < time <= edge + REARM_WINDOW and level < HOLDOFF_FRACTION * supply
+                     for time, level, supply in zip(record.time, anode, vex))
+        if pulled and any(edge < onset <= edge + REARM_WINDOW for onset in avalanche_times):
             continue
         complaints.append(f"CRST edge at {edge / NS:.3f} ns in {record.name} came during a "
                           f"hold-off and the anode was not armed again within "

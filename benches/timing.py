@@ -6,6 +6,7 @@ from pulses import NS, InputError, Record, report
 ONSET_CURRENT = 100e-6      # A
 ARMED_FRACTION = 0.05       # of VEX
 RELEASED_FRACTION = 0.20    # of VEX, on the reset NMOS gate
+PARKED_MARGIN = 0.1         # V below VEX, where the SPAD no longer latches an avalanche
 UNDERSHOOT_WINDOW = 20 * NS
 SWEEP_VCON = ["0v2", "0v4", "0v6", "0v8", "1v0"]
 
@@ -87,13 +88,27 @@ def mismatch(record):
     return {"tdead_ns": cycle(record)["dead"] / NS}
 
 
+# The forced quench must bring an idle anode up to VEX once GATE falls, or a photon in
+# gate-OFF still starts an avalanche.
+def gateoff(record):
+    vdd, vex = supply(record, "vdd"), supply(record, "vex")
+    if record["anode"][0] >= ARMED_FRACTION * vex:
+        raise InputError(f"{record.name}: the anode is not idle at time zero "
+                         f"({record['anode'][0]:.3f} V)")
+    fall = crossing(record, record["gate"], vdd / 2, False, record.time[0], "the GATE fall")
+    parked = crossing(record, record["anode"], vex - PARKED_MARGIN, True, fall,
+                      "the anode parked at VEX")
+    return {"park_ns": (parked - fall) / NS}
+
+
 COLUMNS = {
     "event": ["time", "iav", "anode", "rstx", "out", "rst", "vdd", "vex"],
     "sweep": ["time", "vex"] + [f"{name}{pixel + 1}" for pixel in range(len(SWEEP_VCON))
                                 for name in ("iav", "anode", "rstx")],
     "mismatch": ["time", "iav", "anode", "rstx", "vex"],
+    "gateoff": ["time", "gate", "anode", "vdd", "vex"],
 }
-BENCHES = {"event": event, "sweep": sweep, "mismatch": mismatch}
+BENCHES = {"event": event, "sweep": sweep, "mismatch": mismatch, "gateoff": gateoff}
 
 
 def main(arguments):

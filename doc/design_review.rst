@@ -43,9 +43,11 @@ says so and the part stands in ``signoff/pending``.
    * - R4
      - A square-law model of the starved delay mispredicts VCON 0.6 V by 20% at typical.
      - medium
-     - An EKV-type equation with the kit's slope factor, fitted at 0.2, 0.4, 0.5, 0.7, 0.8 and
-       1.0 V with 0.6 V left out, failing on any residual over 3%.
-     - Not built yet: the model bench (row model_agreement), listed in ``signoff/pending``.
+     - An EKV-type equation, fitted at 0.2, 0.4, 0.5, 0.7, 0.8 and 1.0 V with 0.6 V left out,
+       failing on any residual over 3%. The kit's slope factor (2.54) missed 0.8 V by 7.4% at
+       ss_cold, so the slope factor is fitted too.
+     - The model bench at every corner (rows model_agreement and model_ratio) and its tests in
+       ``tests/test_model_fit.py``.
    * - R5
      - No corner tested the level shifters at their hardest flip (1.62 V against VEX 3.6 V).
      - high
@@ -86,8 +88,10 @@ says so and the part stands in ``signoff/pending``.
      - CRST cannot rise at every bit start and fall mid-bit from one flop.
      - medium
      - CRST from the kit's clock-gating cell with a flop-driven enable, or from a posedge and a
-       negedge flop through one XOR.
-     - Not built yet: the sequencer, its bench and its flow, listed in ``signoff/pending``.
+       negedge flop through one XOR. The sequencer uses the two flops and the XOR.
+     - The sequencer bench (one CRST rise at each selected bit start and its fall mid-bit, in
+       every mode, width and phase), the flow's slack rows, and the sequencer_spice bench on the
+       kit-cell netlist.
    * - S1
      - A photon while the reset pulls the anode down, above the sense threshold, latches a full
        avalanche. A reset NMOS sized for the avalanche alone then stalls against the quench PMOS,
@@ -173,12 +177,13 @@ says so and the part stands in ``signoff/pending``.
        4 photons per ns.
      - high
      - The model's dead time is the one defined above, and the model bench fits and compares it.
-     - Not built yet: the model bench (row model_agreement), listed in ``signoff/pending``.
+     - The model bench (row model_agreement) at every corner, which measures the transistors
+       with ``benches/timing.py`` and the model from its own output events.
    * - L6
      - Yosys's write_spice gives kit cells in Liberty pin order without supplies, so the synthesised
        sequencer cannot be simulated as written.
      - medium
      - make connects pins by name against the kit's .subckt lines, and a check at typical compares
        GATE and CRST with the Icarus trace.
-     - Not built yet: the clocked and gated benches driven by the synthesised sequencer, listed in
-       ``signoff/pending``.
+     - ``rtl/spice_netlist.py`` and its tests, the clocked and gated benches at every corner with
+       the netlist, and the sequencer_spice bench (row sequencer_spice) at typical.

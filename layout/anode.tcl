@@ -47,7 +47,7 @@ namespace eval anode {
         resetdrv.XMPQOFFVDD     {pfet_g5v0d10v5 0.42 0.5  1}
         resetdrv.XMNQOFF        {nfet_g5v0d10v5 1    0.5  1}
         resetdrv.XMNQOFFVDD     {nfet_g5v0d10v5 1    0.5  1}
-        resetdrv.XMNGATEOFF     {nfet_g5v0d10v5 2    0.5  1}
+        resetdrv.XMNGATEOFF     {nfet_g5v0d10v5 3    0.5  1}
         resetdrv.XMPVDDWEAK     {pfet_g5v0d10v5 0.42 20   1}
         resetdrv.XMNVDDSENSE    {nfet_g5v0d10v5 0.42 0.5  1}
         resetdrv.XMPNOVDDB      {pfet_g5v0d10v5 0.42 0.5  1}

@@ -223,6 +223,15 @@ class PremiseTest(PulsesTestCase):
     def test_clocked_avalanche_during_the_reset(self):
         self.assertEqual(self.figures("clocked", self.held_avalanche(True))["count_error"], 0)
 
+    def test_clocked_avalanche_as_the_reset_starts(self):
+        # VEX 3.6 V: the avalanche starts with the anode still above 95% of VEX
+        waveforms = counted(10.0, vex=3.6).trapezoid("crst", 19.95, 20.05, 24.95, 25.05, 1.8)
+        waveforms.trapezoid("anode", 10.0, 10.5, 20.38, 21.38, 3.59)
+        waveforms.photon(20.38).avalanche(20.4).pulse(22.0)
+        waveforms.trapezoid("anode", 21.0, 21.5, 35.0, 36.0, 3.59)
+        self.assertGreater(waveforms.value("anode", 20.4), 0.95 * 3.6)
+        self.assertEqual(self.figures("clocked", waveforms)["count_error"], 0)
+
     def test_clocked_avalanche_without_a_reset(self):
         figures, output = self.assertFails("clocked", self.save(self.held_avalanche(False)), code=1)
         self.assertNotIn("count_error", figures)

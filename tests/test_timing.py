@@ -182,5 +182,47 @@ class MismatchTest(TimingTestCase):
         self.assertAlmostEqual(self.figures("mismatch", signals)["tdead_ns"], 4.2, places=3)
 
 
+# GATE-OFF
+
+def gateoff_signals(fall=5.0, parked=12.0):
+    """GATE falls at fall (ns) and the idle anode climbs through VEX - 0.1 V at parked."""
+    return {
+        "gate": ramp([(0, VDD), (fall - 0.05, VDD), (fall + 0.05, 0)]),
+        "anode": ramp([(0, 0), (fall + 1.0, 0), (parked, VEX - 0.1), (parked + 1.0, VEX)]),
+        "vdd": ramp([(0, VDD)]),
+        "vex": ramp([(0, VEX)]),
+    }
+
+
+class GateOffTest(TimingTestCase):
+    def test_park_time(self):
+        figures = self.figures("gateoff", gateoff_signals(fall=5.0, parked=12.0))
+        self.assertAlmostEqual(figures["park_ns"], 7.0, places=2)
+
+    def test_counts_from_the_gate_fall(self):
+        figures = self.figures("gateoff", gateoff_signals(fall=8.0, parked=12.0))
+        self.assertAlmostEqual(figures["park_ns"], 4.0, places=2)
+
+    def test_anode_never_parked(self):
+        signals = gateoff_signals()
+        signals["anode"] = ramp([(0, 0), (20.0, VEX - 0.3)])
+        self.assertFails("gateoff", write(self.path(), signals))
+
+    def test_gate_never_falls(self):
+        signals = gateoff_signals()
+        signals["gate"] = ramp([(0, VDD)])
+        self.assertFails("gateoff", write(self.path(), signals))
+
+    def test_anode_not_idle(self):
+        signals = gateoff_signals()
+        signals["anode"] = ramp([(0, VEX)])
+        self.assertFails("gateoff", write(self.path(), signals))
+
+    def test_missing_column(self):
+        signals = gateoff_signals()
+        del signals["gate"]
+        self.assertFails("gateoff", write(self.path(), signals))
+
+
 if __name__ == "__main__":
     unittest.main()

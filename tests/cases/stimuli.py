@@ -19,19 +19,20 @@ def exponential_arrivals(seed, count, first, mean_gap, min_gap=0.3):
     return times
 
 
-def pwl(name, node, points):
+def pwl(name, node, points, delay=None):
     rows = [f"+ {time:.3f}n {level:g}" for time, level in points]
-    return [f"{name} {node} 0 pwl("] + rows + ["+ )"]
+    end = f"+ ) td={{{delay}}}" if delay else "+ )"
+    return [f"{name} {node} 0 pwl("] + rows + [end]
 
 
-def photon_source(times, node="ph"):
+def photon_source(times, node="ph", delay=None):
     # Each photon crosses 0.5 V at its listed time.
     half = PHOTON_EDGE / 2
     points = [(0, 0)]
     for time in sorted(times):
         points += [(time - half, 0), (time + half, 1),
                    (time + half + PHOTON_HIGH, 1), (time + 3 * half + PHOTON_HIGH, 0)]
-    return pwl("vph", node, points)
+    return pwl("vph", node, points, delay)
 
 
 def control_source(name, node, start_level, edges):
@@ -55,45 +56,62 @@ def write(name, lines, tstop):
 photons = exponential_arrivals(seed=1, count=40, first=10.0, mean_gap=6.0)
 write("burst.spice", photon_source(photons), photons[-1] + 30)
 
+# BIT CLOCK
+# Both benches take GATE and CRST from the synthesised sequencer. rst_n rises at RELEASE and the
+# clock at CLOCK_START, so the synchroniser lets go on the second rising edge and bit 0 of the
+# first frame starts on the third.
+RELEASE = 0.5         # ns
+CLOCK_START = 1.0     # ns, first rising edge
+
+
+def first_bit(bit):
+    return CLOCK_START + 2 * bit
+
+
+def clock_lines(bit):
+    return [f".param bit={bit:g}e-9 clock_start={CLOCK_START:g}e-9",
+            *control_source("vrstn", "rstn_unit", 0, [(RELEASE, 1)])]
+
+
 # GATED
-# The first 100 ns belong to the bench, which puts a photon just after the release that
-# follows the detection at 10 ns and lets GATE fall 1.5 ns after it. Then every cycle is a
-# 60 ns gate-ON window followed by a 40 ns gate-OFF window. The edge cases sit at separate
+# Time-gated with a 20 ns bit, and WIDTH 1 and PHASE 1 on the bench's pins, so GATE is on for
+# bits 1 and 2 of each 80 ns frame. The first window belongs to the bench, which places a
+# detection photon and a boundary photon 0.1 ns after its release, 1.5 ns ahead of the first
+# GATE fall. Each later window carries one fall case. Photon times are given against the
+# nominal clock edges, and the bench delays the whole list by the measured clock-to-GATE delay,
+# so that each case keeps its place against the GATE edges. The edge cases sit at separate
 # falls so that each finds the anode armed.
-BOUNDARY_CYCLE = 100.0
-ON_WINDOW = 60.0
-OFF_WINDOW = 40.0
+GATED_BIT = 20.0
+GATED_WIDTH = 1
+GATED_PHASE = 1
+FRAME = 4 * GATED_BIT
 EDGE_CASES = [-1.5, -0.5, +0.3]                                  # due, optional, forbidden
 RESET_SWEEP = [-2.0, -2.5, -3.0, -3.5, -4.0, -4.5, -5.0, -6.0]   # due, GATE falls during the reset
 fall_cases = EDGE_CASES + RESET_SWEEP
-photons = [10.0]
-gate_edges = []
-for cycle, offset in enumerate(fall_cases):
-    rise = BOUNDARY_CYCLE + cycle * (ON_WINDOW + OFF_WINDOW)
-    fall = rise + ON_WINDOW
-    if cycle > 0:
-        gate_edges.append((rise, 1))
-        photons.append(rise + 0.5)           # forbidden, anode still high
+first_rise = first_bit(GATED_BIT) + GATED_PHASE * GATED_BIT
+on_window = (GATED_WIDTH + 1) * GATED_BIT
+photons = []
+for frame, offset in enumerate(fall_cases, start=1):
+    rise = first_rise + frame * FRAME
+    fall = rise + on_window
+    photons.append(rise + 0.5)               # forbidden, anode still high
     photons.append(rise + 20.0)              # due
     photons.append(fall + offset)
     photons += [fall + 12.0, fall + 28.0]    # forbidden, gate-OFF
-    gate_edges.append((fall, 0))
-last_rise = BOUNDARY_CYCLE + len(fall_cases) * (ON_WINDOW + OFF_WINDOW)
-gate_edges.append((last_rise, 1))
+last_rise = first_rise + (len(fall_cases) + 1) * FRAME
 photons += [last_rise + 0.5, last_rise + 20.0]
-lines = photon_source(photons, "ph_cases") + control_source("vgate", "gate_unit", 1, gate_edges)
+lines = photon_source(photons, "ph_cases", delay="case_delay")
+lines += clock_lines(GATED_BIT)
+lines += [f".param first_rise={first_rise:g}e-9 first_fall={first_rise + on_window:g}e-9"]
 write("gated.spice", lines, photons[-1] + 30)
 
 # CLOCKED
-photons = exponential_arrivals(seed=3, count=20, first=13.0, mean_gap=15.0)
-tstop = photons[-1] + 30
-crst_edges = []
-bit = 10.0
-while bit < tstop:
-    crst_edges += [(bit, 1), (bit + 5.0, 0)]
-    bit += 10.0
-lines = photon_source(photons) + control_source("vcrst", "crst_unit", 0, crst_edges)
-write("clocked.spice", lines, tstop)
+# Clock-driven with a 10 ns bit, so CRST rises at the start of every bit.
+CLOCKED_BIT = 10.0
+photons = exponential_arrivals(seed=3, count=20, first=first_bit(CLOCKED_BIT) + 3.0,
+                               mean_gap=15.0)
+lines = photon_source(photons) + clock_lines(CLOCKED_BIT)
+write("clocked.spice", lines, photons[-1] + 30)
 
 # POWER
 photons = [10.0 + 20.0 * index for index in range(12)]

@@ -1,0 +1,29 @@
+* Baoqen gateoff: GATE falls on an idle pixel, which the forced quench must park at VEX
+
+.include $ROOT/benches/fixture.spice
+.include $ROOT/benches/supplies.spice
+
+* STIMULUS
+vvcon vcon_src 0 0.2
+vgate gate_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vcrst crst_src 0 0
+vph ph 0 0
+
+xpix ph vcon_src gate_src crst_src vdd vex hv vddload pixel
+
+* The loop of the quench PMOS and the sense inverter, with the hold-off behind it, has a
+* metastable operating point, so the operating point is steered to the idle state.
+.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex} v(xpix.xdut.det)=0 v(xpix.xdut.timer)=0
+
+.control
+set num_threads=1
+tran 1p 40n 0 20p
+
+let anode = v(xpix.anode)
+let gate = v(xpix.gate)
+set wr_singlescale
+set wr_vecnames
+wrdata gateoff.dat gate anode vdd vex
+quit
+.endc
+.end
