@@ -137,7 +137,7 @@ The sweep bench gives one photon at each VCON, on the extracted layout, in the r
 
 The starving device runs from strong inversion at VCON 0.2 V into weak inversion at 1.0 V, so the range widens sharply at the cold slow corner. The ratio of 1.0 V to 0.2 V is narrowest at ff_hot (3.66 against the limit of 3).
 
-One cycle at typical, from the event bench of the same run (a photon at 5 ns, VCON 0.2 V), drawn by `make plots`:
+One cycle at typical, from the event bench of the same run (a photon at 5 ns, VCON 0.2 V), drawn by `make plots` (the picture is generated):
 
 ![One cycle at typical](cycle_tt.png)
 
