@@ -8,7 +8,7 @@ PDK ?= sky130A
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all netlists lvs-netlist layout layout-picture plots model-test model-table ook sequencer-spice flow test unit spad-test sequencer-test signoff crossings clean
+.PHONY: all netlists lvs-netlist layout layout-picture plots model-test model-table ook sequencer-spice flow test unit spad-test signoff crossings clean
 
 all: netlists lvs-netlist layout sequencer-spice flow
 
@@ -103,12 +103,6 @@ unit:
 spad-test:
 	tests/spad/run
 
-# The sequencer bench and reset test while working; signoff runs them in make test.
-sequencer-test: build/flow/sources.sha256
-	tb/run.sh bench | tail -1 | grep -qx 'failures = 0' || { echo "sequencer bench failed"; exit 1; }
-	tb/run.sh reset | tail -1 | grep -qx 'unknown_outputs = 0' || { echo "reset test failed"; exit 1; }
-	tb/run.sh reset build/flow/results/sky130hd/sequencer/base/6_final.v | tail -1 \
-		| grep -qx 'unknown_outputs = 0' || { echo "gate-level reset test failed"; exit 1; }
 
 signoff: all
 	@echo "Pending rows (signoff/pending):"

@@ -24,7 +24,8 @@ xpix ph vcon_src clk_src rstn_src vdd 0 0 vdd 0 vdd vdd vex hv vddload pixel_seq
 .nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex} v(xpix.xdut.det)=0 v(xpix.xdut.timer)=0
 
 * Trapezoidal integration stops with "timestep too small" at ss_hot as the last gate-OFF photon
-* arrives (the pixel idle and parked, no avalanche), so this deck integrates with Gear.
+* arrives, on an anode parked at VEX whose pulse waits for gate-ON, so this deck integrates with
+* Gear.
 .option method=gear
 
 .csparam tstop_run={tstop}

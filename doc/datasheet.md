@@ -31,7 +31,7 @@ OUT is DET gated by ARMED, a latch that copies GATE while DET is low. Each detec
 
 A rising edge of CRST while DET is high sets REQ, which asserts RST whatever the hold-off is doing. REQ is held clear while DET is low, so an edge with no detection does nothing. An edge that comes with DET rising can be lost, and the next edge then ends the hold-off.
 
-While GATE is low, GOFF pulls QG low and the quench PMOS parks the anode at VEX, so no avalanche can start once the anode is there. From GATE falling, an idle anode comes within 0.1 V of VEX in at most 9.5 ns (gateoff bench, ss_hot). An avalanche in that time gives no pulse, because ARMED clears as GATE falls, before the forced quench raises DET. Entering gate-OFF therefore gives no pulse. A photon is due a pulse if it arrives once the anode is armed and the reset has let go after gate-ON, and at least 1.5 ns before GATE falls (the release limit plus the slow onset-to-DET time). GATE falling during a reset cuts the reset short. The gatefall bench sweeps this case and gives one pulse per avalanche at all four corners.
+While GATE is low, GOFF pulls QG low and the quench PMOS parks the anode at VEX, so no avalanche can start once the anode is there. From GATE falling, an idle anode comes within 0.1 V of VEX in at most 9.5 ns (gateoff bench, ss_hot, extracted layout, the run of `signoff run signoff/baoqen.toml` on this revision). An avalanche in that time gives no pulse, because ARMED clears as GATE falls, before the forced quench raises DET. Entering gate-OFF therefore gives no pulse. A photon is due a pulse if it arrives once the anode is armed and the reset has let go after gate-ON, and at least 1.5 ns before GATE falls (the release limit plus the slow onset-to-DET time). GATE falling during a reset cuts the reset short. The gatefall bench sweeps this case and gives one pulse per avalanche at all four corners (extracted layout, the run of `signoff run signoff/baoqen.toml` on this revision).
 
 After gate-ON the pixel is ready only once the reset that follows has armed the anode and let go. The gated bench prints the longest such wait (`window_start_ns`) at each corner. A gate-ON window is of use only if it is longer than that wait plus 1.5 ns, which leaves the span in which a photon is due. One bit is the shortest window at every clock period from 4 to 20 ns. The due span of a one-bit window is below (extracted layout, with GATE and CRST from the synthesised sequencer, the run of `signoff run signoff/baoqen.toml` on this revision).
 
@@ -60,7 +60,7 @@ The third rising edge of clk after rst_n rises starts bit 0 of the first frame. 
 
 The sequencer closes at a 4 ns clock with a 5% derate in the stock OpenROAD flow for sky130hd, timed one corner at a time on the routed result (`make flow`). CRST is timed as a double-data-rate output, each edge against the next clock edge of its own polarity, with 0.8 ns of output delay on both outputs.
 
-| Figure (`flow` bench) | Value |
+| Figure (`flow` bench, routed netlist, the run of `signoff run signoff/baoqen.toml` on this revision) | Value |
 |---|---|
 | worst setup slack, ss at -40 C and 100 C, 1.60 V | 0.017 ns (at -40 C) |
 | worst hold slack, ff at -40 C and 100 C, 1.95 V | 0.137 ns (at -40 C) |
@@ -68,7 +68,7 @@ The sequencer closes at a 4 ns clock with a 5% derate in the stock OpenROAD flow
 
 The setup slack is thin at the kit's -40 C slow corner, which is colder than the specification's range. Its path runs from the bit counter through the window compare to the GATE flop.
 
-In the clocked and gated transistor benches, GATE and CRST come from the synthesised sequencer (`make sequencer-spice`, 23 kit cells connected by pin name against the kit's own subcircuits, supplied from the pixel's VDD), clocked through 500 Ohm. The `sequencer_spice` bench compares that netlist's GATE and CRST edges at typical with the Icarus trace of the RTL, for bit clocks of 4, 10 and 20 ns, and finds 0 mismatches in 62 edges (finding L6).
+In the clocked and gated transistor benches, GATE and CRST come from the synthesised sequencer (`make sequencer-spice`, 23 kit cells connected by pin name against the kit's own subcircuits, supplied from the pixel's VDD), clocked through 500 Ohm. The `sequencer_spice` bench compares that netlist's GATE and CRST edges at typical with the Icarus trace of the RTL, for bit clocks of 4, 10 and 20 ns, and finds 0 mismatches in 62 edges in the run of `signoff run signoff/baoqen.toml` on this revision (finding L6).
 
 ## Supply sequencing
 
@@ -164,7 +164,7 @@ The model's own rate test runs 0.5 photons/ns, PDP 0.1, DCR 0.01 counts/ns and a
 
 ## OOK record
 
-`make ook` runs the model under the sequencer in the three modes, 10,000 bits a case, at the settings of the reference design's Section III (10 ns dead time, 15 ns bits for free-running against clock-driven, 5 ns bits for time-gated against free-running). The table, its settings and its comparison with the reference's equations are in `doc/ook.md`. In short, clock-driven counts more per 1 bit than free-running at 15 ns, and time-gated agrees with the reference's equation (2) once its window is cut to the span in which a count can land.
+`make ook` runs the model (not the transistors) under the sequencer in the three modes, 10,000 bits a case, on this revision, at the settings of the reference design's Section III (10 ns dead time, 15 ns bits for free-running against clock-driven, 5 ns bits for time-gated against free-running). The table, its settings and its comparison with the reference's equations are in `doc/ook.md`. In short, clock-driven counts more per 1 bit than free-running at 15 ns, and time-gated agrees with the reference's equation (2) once its window is cut to the span in which a count can land.
 
 ## Notes for users
 

@@ -83,7 +83,7 @@ Once every bench simulates the extracted layout, a slip planted in the schematic
 While the model bench was built, an idle pixel on the extracted layout at tt did not park at VEX when GATE fell. QG stopped near 2.4 V, the quench PMOS barely conducted, and the anode took 36 ns to come within 0.1 V of VEX at tt and never did at ss_cold, so a photon during gate-OFF still started an avalanche (it gave no pulse, since ARMED was clear). The 2 um gate-OFF NMOS had been sized against the first sense PMOS and was never resized when that PMOS grew to 7 um. It is now 3 um, which fits the height of its row, and the new gateoff bench holds the time from GATE falling to the anode within 0.1 V of VEX at every corner.
 
 ## Gated bench stopped by the integrator at ss_hot
-With GATE and CRST from the synthesised sequencer, ngspice stopped the gated bench at ss_hot with "timestep too small" at 1009.66 ns, as the last gate-OFF photon arrived on a parked, idle pixel. Raising the iteration limit per time point (itl4 = 100) stopped at the same point. The deck now integrates with Gear, which ran through and gave the same counts as the other corners.
+With GATE and CRST from the synthesised sequencer, ngspice stopped the gated bench at ss_hot with "timestep too small" at 1009.66 ns, as the last gate-OFF photon arrived on an anode parked at VEX, with DET and OUT held high from a detection just before GATE fell. No avalanche was due there. Raising the iteration limit per time point (itl4 = 100) stopped at the same point. The deck now integrates with Gear, which ran through and gave the same counts as the other corners.
 
 ## Hold-off fault stopped the model bench instead of failing its row
 With the starving gate on VSS, the model bench at every corner exited on its own premise check: its CRST pixel took the edge at 12 ns, after the flattened hold-off (about 4.4 ns at tt) had already ended, so no fixed time could be measured and no ratio was printed. A crash is no catch, so the CRST edge now comes 1.5 ns after the photon, when DET is high at every corner and inside any hold-off, and the fault then runs through to a model ratio of 1.
