@@ -70,20 +70,20 @@ ook:
 	python3 model/ook.py
 
 # SEQUENCER NETLIST
-# The synthesised sequencer as a subcircuit of kit cells, which the clocked and gated benches
-# simulate. Pins are connected by name against the kit's .subckt lines, because Yosys's own SPICE
-# writer guesses the pin order and leaves out the supplies. The subcircuit's ports are clk rst_n
-# mode_1 mode_0 width_1 width_0 phase_1 phase_0 gate crst VDD VSS.
-KIT_SPICE := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+# The routed sequencer as a subcircuit of kit cells, which the clocked and gated benches
+# simulate, so that the transistors run the netlist that the flow timed. Pins are connected by
+# name against the kit's .subckt lines, because Yosys's own SPICE writer guesses the pin order and
+# leaves out the supplies. The subcircuit's ports are clk rst_n mode_1 mode_0 width_1 width_0
+# phase_1 phase_0 gate crst VDD VSS.
+KIT_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+ROUTED := build/flow/results/sky130hd/sequencer/base/6_final.v
 
 sequencer-spice: build/rtl/sequencer.spice
 
-build/rtl/sequencer_cells.v: rtl/sequencer.sv rtl/synth.tcl
+build/rtl/sequencer.spice: build/flow/sources.sha256 rtl/spice_netlist.py
 	@mkdir -p build/rtl
-	yosys -q -l build/rtl/synth.log -c rtl/synth.tcl
-
-build/rtl/sequencer.spice: build/rtl/sequencer_cells.v rtl/spice_netlist.py
-	python3 rtl/spice_netlist.py $< $(KIT_SPICE) $@ --ports "clk rst_n mode width phase gate crst"
+	python3 rtl/spice_netlist.py $(ROUTED) $(KIT_HD)/spice/sky130_fd_sc_hd.spice \
+		$(KIT_HD)/verilog/sky130_fd_sc_hd__blackbox.v $@ --ports "clk rst_n mode width phase gate crst"
 
 # SEQUENCER FLOW
 # The stock flow and its timing, into build/flow (a little over two minutes).

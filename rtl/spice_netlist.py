@@ -44,6 +44,20 @@ def kit_pins(path):
     return pins
 
 
+# Output pins of each cell, from the kit's Verilog view
+def kit_outputs(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: cannot read ({error.strerror})")
+    outputs = {}
+    for match in re.finditer(r"^\s*module\s+(\S+)\s*\((.*?)^\s*endmodule", text, re.M | re.S):
+        outputs[match.group(1)] = set(re.findall(r"^\s*output\s+(\w+)\s*;", match.group(2), re.M))
+    if not outputs:
+        raise NetlistError(f"{path}: no module")
+    return outputs
+
+
 # VERILOG
 
 def tokens(text, path):
@@ -294,7 +308,7 @@ def resolve_assigns(module, ports):
     return find
 
 
-def write_spice(module, kit, order, source):
+def write_spice(module, kit, outputs, order, source):
     if sorted(order) != sorted(module.port_order):
         raise NetlistError(f"{module.path}: ports {' '.join(sorted(module.port_order))} do not "
                            f"match the order given ({' '.join(order)})")
@@ -320,15 +334,25 @@ def write_spice(module, kit, order, source):
         extra = [pin for pin in pins if pin not in kit[cell]]
         if extra:
             raise NetlistError(f"{where}: {cell} has no pin {extra[0]} (instance {name})")
+        if cell not in outputs:
+            raise NetlistError(f"{where}: cell {cell} has no Verilog view in the kit")
+        instance = "x" + re.sub(r"[^A-Za-z0-9_]", "_", name)
         nodes = []
         for pin in kit[cell]:
             if pins.get(pin) is not None:
                 nodes.append(node(bit_name(pins[pin])))
             elif pin in POWER_PINS and pin not in pins:
                 nodes.append(POWER_PINS[pin])
+            elif pin in outputs[cell]:
+                # An output that drives nothing, such as a clock-tree load cell's, gets a node
+                # of its own.
+                open_node = f"{instance}_{pin}_open"
+                if open_node.lower() in origins:
+                    raise NetlistError(f"{where}: the open output {pin} of {name} would share "
+                                       f"the SPICE node {open_node} with {origins[open_node.lower()]}")
+                nodes.append(open_node)
             else:
                 raise NetlistError(f"{where}: pin {pin} of {name} ({cell}) is unconnected")
-        instance = "x" + re.sub(r"[^A-Za-z0-9_]", "_", name)
         if instance.lower() in used:
             raise NetlistError(f"{where}: instance {name} clashes with {used[instance.lower()]}")
         used[instance.lower()] = name
@@ -356,6 +380,7 @@ def main(arguments):
                                                  "kit cells, connected by pin name")
     parser.add_argument("netlist")
     parser.add_argument("kit", help="the kit's SPICE file with the cells' .subckt lines")
+    parser.add_argument("cells", help="the kit's Verilog view, for the cells' output pins")
     parser.add_argument("output")
     parser.add_argument("--ports", required=True,
                         help="the module's ports in the subcircuit's order, buses whole")
@@ -367,8 +392,8 @@ def main(arguments):
         except OSError as error:
             raise NetlistError(f"{options.netlist}: cannot read ({error.strerror})")
         module = Parser(text, options.netlist).parse()
-        spice = write_spice(module, kit_pins(options.kit), options.ports.split(),
-                            options.netlist)
+        spice = write_spice(module, kit_pins(options.kit), kit_outputs(options.cells),
+                            options.ports.split(), options.netlist)
     except NetlistError as error:
         print(f"spice_netlist.py: {error}", file=sys.stderr)
         return 1

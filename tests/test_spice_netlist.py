@@ -8,16 +8,17 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 WRITER = ROOT / "rtl" / "spice_netlist.py"
 CASES = ROOT / "tests" / "cases" / "netlists"
-KIT = (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-       / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT_HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+KIT = KIT_HD / "spice/sky130_fd_sc_hd.spice"
+CELLS = KIT_HD / "verilog/sky130_fd_sc_hd__blackbox.v"
 PORTS = "clk rst_n sel q"
 
 
-def write(case, ports=PORTS, kit=KIT):
+def write(case, ports=PORTS, kit=KIT, cells=CELLS):
     folder = tempfile.mkdtemp()
     output = Path(folder) / "out.spice"
     result = subprocess.run([sys.executable, str(WRITER), str(CASES / case), str(kit),
-                             str(output), "--ports", ports],
+                             str(cells), str(output), "--ports", ports],
                             capture_output=True, text=True)
     text = output.read_text() if output.exists() else None
     return result.returncode, result.stderr, text
@@ -31,6 +32,7 @@ def instances(text):
 class KnownNetlist(unittest.TestCase):
     def setUp(self):
         self.assertTrue(KIT.exists(), f"kit SPICE missing: {KIT}")
+        self.assertTrue(CELLS.exists(), f"kit Verilog missing: {CELLS}")
         code, errors, self.text = write("flop.v")
         self.assertEqual(code, 0, errors)
 
@@ -61,6 +63,27 @@ class KnownNetlist(unittest.TestCase):
                           "sky130_fd_sc_hd__conb_1"])
 
 
+class OpenOutputs(unittest.TestCase):
+    def test_output_left_out(self):
+        # a clock-tree load: kit A VGND VNB VPB VPWR X, with X connected to nothing
+        code, errors, text = write("open_output.v")
+        self.assertEqual(code, 0, errors)
+        self.assertEqual(instances(text)["xload"],
+                         ["clk", "VSS", "VSS", "VDD", "VDD", "xload_X_open",
+                          "sky130_fd_sc_hd__clkbuf_1"])
+
+    def test_output_left_empty(self):
+        code, errors, text = write("empty_pin.v")
+        self.assertEqual(code, 0, errors)
+        self.assertEqual(instances(text)["x_3_"][5], "x_3__LO_open")
+
+    def test_open_output_named_as_a_net(self):
+        code, errors, text = write("open_output_clash.v")
+        self.assertNotEqual(code, 0)
+        self.assertIsNone(text)
+        self.assertIn("would share the SPICE node xload_X_open", errors)
+
+
 class Failures(unittest.TestCase):
     def check_fails(self, case, words, **options):
         code, errors, text = write(case, **options)
@@ -78,8 +101,8 @@ class Failures(unittest.TestCase):
     def test_pin_left_out(self):
         self.check_fails("unconnected_pin.v", ["pin B of _0_", "unconnected"])
 
-    def test_pin_left_empty(self):
-        self.check_fails("empty_pin.v", ["pin LO of _3_", "unconnected"])
+    def test_input_left_empty(self):
+        self.check_fails("empty_input.v", ["pin A of _4_", "unconnected"])
 
     def test_unparsed_line(self):
         self.check_fails("unparsed_line.v", ["cannot parse"])
@@ -95,6 +118,13 @@ class Failures(unittest.TestCase):
 
     def test_missing_kit(self):
         self.check_fails("flop.v", ["cannot read"], kit=CASES / "nokit.spice")
+
+    def test_missing_kit_verilog(self):
+        self.check_fails("flop.v", ["cannot read"], cells=CASES / "nokit.v")
+
+    def test_cell_without_verilog(self):
+        self.check_fails("flop.v", ["sky130_fd_sc_hd__dfrtp_1", "no Verilog view"],
+                         cells=CASES / "cells_without_flop.v")
 
 
 if __name__ == "__main__":
