@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work by readers who had no part in it and who were given only
 the requirements and the plan. Findings R1 to R10 came from the first review, S1 to S5 from a second
-reading of the plan, and L1 to L6 from a review of the first circuit, run at all four corners on the
-schematic, and of the updated plan. Each row gives the failing case, its severity, the fix or the reason for none, and
+reading of the plan, L1 to L6 from a review of the first circuit, run at all four corners on the
+schematic, and of the updated plan, and M1 to M5 from a review of the drawn front end, of the margin
+plan, of the counting model and of the pixel row. Each row gives the failing case, its severity, the fix or the reason for none, and
 the bench or test of this project that covers it. Where the covering part is not built yet, the row
 says so and the part stands in ``signoff/pending``.
 
@@ -184,6 +185,48 @@ says so and the part stands in ``signoff/pending``.
        sequencer cannot be simulated as written.
      - medium
      - make connects pins by name against the kit's .subckt lines, and a check at typical compares
-       GATE and CRST with the Icarus trace.
+       GATE and CRST with the Icarus trace. The netlist is the flow's routed one, so the
+       transistors run the logic that was timed.
      - ``rtl/spice_netlist.py`` and its tests, the clocked and gated benches at every corner with
        the netlist, and the sequencer_spice bench (row sequencer_spice) at typical.
+   * - M1
+     - Below saturation the model counted up to 7% fewer pulses than the extracted pixel on the same
+       Poisson train, because a photon that lands after the anode has re-armed, but before the
+       reset lets go, is held and counted at the release instead of being lost.
+     - high
+     - The model holds a photon that arrives between re-armed and ready and gives its pulse at the
+       release. Its table gains the re-armed-to-ready time of each corner, and it takes arrivals
+       from an input as well as from its own generator.
+     - The counting bench (project row model_counts, within 3%, every corner), which runs one
+       seeded train at 0.3, 1 and 4 photons/ns through the extracted pixel and the model. The
+       held-window case of the model's own checks (``make model-test``).
+   * - M2
+     - A held avalanche fights the reset, so its own cycle ends later than ready plus the dead time,
+       and the fix of M1 alone overcounts at 4 photons/ns.
+     - medium
+     - A held cycle ends at ready plus a held-cycle extension plus the dead time. The model bench
+       measures the extension at each corner with a photon just after re-armed.
+     - The counting bench at 4 photons/ns (row model_counts), every corner.
+   * - M3
+     - Cutting the hold-off as far as the first margin plan asked would take the ratio of the
+       dead times at VCON 1.0 V and 0.2 V under 3 at ff_hot.
+     - high
+     - The timer is cut by at most about 30%, and further gain comes from the fixed phases. The
+       sweep was run at ff_hot before the cut.
+     - The goals on the dead time (4.5 ns at typical, 7.0 ns at every corner) and on the ratio
+       (3.3) in ``signoff/baoqen.toml``, and row deadtime_ratio at every corner.
+   * - M4
+     - A shared CRST edge or gate-ON makes the four pixels of a row ready together, so their next
+       edges bunch and COUNT loses about a quarter of the counts in the clocked modes.
+     - high
+     - The toggles are row outputs, sampled at each bit end in the clocked modes. COUNT's loss
+       budget holds for free-running only.
+     - The pixel row's clock-driven bench, which is not built yet. The row stands in
+       ``signoff/pending``.
+   * - M5
+     - The pair resolution of the toggle-and-XOR combiner depends on the toggles' states and
+       reaches 0.61 ns at ss and -40 C, so a 0.3 ns budget cannot be met with the kit's cells.
+     - medium
+     - The pair bench sweeps all sixteen states and both orders. The budget is 0.6 ns, and the
+       loss is the lost share of spacings averaged over the states.
+     - The pixel row's pair bench, which is not built yet. The row stands in ``signoff/pending``.
