@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 namespace eval anode {
 
     # DEVICE SIZES
@@ -62,64 +64,8 @@ namespace eval anode {
         resetdrv.XCVEXTRACK     {2 2}
     }
 
-    variable origin {0 0}       ;# region corner in the edit cell
-    variable extent {}          ;# everything drawn, in region coordinates
     variable devices {}         ;# placed devices and their terminals
-}
-
-# GEOMETRY
-# Coordinates are um from the region's lower-left corner.
-
-# Nearest point of the 5 nm grid
-proc anode::grid {value} {
-    return [expr {round($value * 200.0 + 1e-6) / 200.0}]
-}
-
-proc anode::um {value} {
-    return [format %.3fum $value]
-}
-
-proc anode::grow {x1 y1 x2 y2} {
-    variable extent
-    if {$extent eq {}} {
-        set extent [list $x1 $y1 $x2 $y2]
-        return
-    }
-    lassign $extent a b c d
-    set extent [list [expr {min($a, $x1)}] [expr {min($b, $y1)}] \
-        [expr {max($c, $x2)}] [expr {max($d, $y2)}]]
-}
-
-proc anode::at {x1 y1 {x2 ""} {y2 ""}} {
-    variable origin
-    lassign $origin ox oy
-    if {$x2 eq ""} {
-        set x2 $x1
-        set y2 $y1
-    }
-    box [um [expr {$ox + $x1}]] [um [expr {$oy + $y1}]] [um [expr {$ox + $x2}]] [um [expr {$oy + $y2}]]
-}
-
-proc anode::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    at $x1 $y1 $x2 $y2
-    paint $layer
-    grow $x1 $y1 $x2 $y2
-}
-
-proc anode::label_at {text layer x y} {
-    at $x $y
-    label $text FreeSans 0.1um 0 0 0 c $layer
-}
-
-# Bounding box of the selected cell instance, in region coordinates
-proc anode::selected_box {} {
-    variable origin
-    lassign $origin ox oy
-    lassign [box values] x1 y1 x2 y2
-    return [list [expr {[magic::i2u $x1] - $ox}] [expr {[magic::i2u $y1] - $oy}] \
-        [expr {[magic::i2u $x2] - $ox}] [expr {[magic::i2u $y2] - $oy}]]
+    namespace import ::draw::*
 }
 
 # DEVICES
@@ -253,21 +199,6 @@ proc anode::span {names} {
     return $width
 }
 
-# MIM capacitor with its lower-left corner at (x, y); returns the bottom plate
-proc anode::cap {name x y} {
-    variable caps
-    lassign [dict get $caps $name] w l
-    set instance anode_[string map {. _} $name]
-    at $x $y
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $instance w $w l $l
-    select cell $instance
-    set plate [selected_box]
-    grow {*}$plate
-    flatten -doinplace
-    select clear
-    return $plate
-}
-
 proc anode::get {name key} {
     variable devices
     return [dict get $devices $name $key]
@@ -278,71 +209,11 @@ proc anode::strip {name k} {
     return [lindex [get $name strips] $k]
 }
 
-# The value of a list closest to x
-proc anode::nearest {values x} {
-    set best [lindex $values 0]
-    foreach value $values {
-        if {abs($value - $x) < abs($best - $x)} {set best $value}
-    }
-    return $best
-}
-
 proc anode::gate {name {k 0}} {
     return [list [lindex [get $name gates] $k] [get $name ygate]]
 }
 
 # WIRES AND VIAS
-
-proc anode::hwire {layer y x1 x2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc anode::vwire {layer x y1 y2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# A via's pads are stretched along the wire that leaves them (h or v), which is
-# where the one-direction enclosure rules are met. Pads are centred on the 5 nm
-# grid, because Magic rounds an off-grid pad below the size of one cut and then
-# writes no cut at all.
-proc anode::pad {layer x y along long short} {
-    set x [grid $x]
-    set y [grid $y]
-    set a [expr {$long / 2.0}]
-    set b [expr {$short / 2.0}]
-    if {$along eq "h"} {
-        rect $layer [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
-    } else {
-        rect $layer [expr {$x - $b}] [expr {$y - $a}] [expr {$x + $b}] [expr {$y + $a}]
-    }
-}
-
-proc anode::via1 {x y {along v} {m1along ""}} {
-    if {$m1along eq ""} {set m1along $along}
-    pad metal1 $x $y $m1along 0.32 0.26
-    pad metal2 $x $y $along 0.32 0.26
-    pad via1 $x $y h 0.26 0.26
-}
-
-proc anode::via2 {x y {along v}} {
-    pad metal2 $x $y $along 0.37 0.28
-    pad metal3 $x $y h 0.33 0.33
-    pad via2 $x $y h 0.28 0.28
-}
-
-proc anode::via3 {x y {along v}} {
-    pad metal3 $x $y $along 0.38 0.32
-    pad metal4 $x $y h 0.33 0.33
-    pad via3 $x $y h 0.32 0.32
-}
-
-# Metal1 up to metal3
-proc anode::stack {x y {along v}} {
-    via1 $x $y $along
-    via2 $x $y $along
-}
 
 # Source strip down or up to the rail on the ring side away from the gate contacts
 proc anode::tie {name k} {
@@ -398,25 +269,34 @@ proc anode::gate_via_at {name x {along v}} {
     return [gate_via $name [expr {$x - [lindex [gate $name] 0]}] $along]
 }
 
-# Rectangle moved to edit-cell coordinates, rounded to 1 nm
-proc anode::moved {x0 y0 x1 y1 x2 y2} {
-    set result {}
-    foreach value [list [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]] {
-        lappend result [expr {round($value * 1000) / 1000.0}]
+# Metal1 line at height y joining terminals, each through a via and a metal2 riser
+# from its own via. A terminal is {sd NAME K ?Y? ?ALONG?} or {gate NAME ?DX?}.
+# Returns the risers' x, in the order given.
+proc anode::bus {y terminals} {
+    set xs {}
+    foreach terminal $terminals {
+        set rest [lassign $terminal kind name]
+        if {$kind eq "sd"} {
+            lassign [sd_via $name {*}$rest] x yt
+        } else {
+            lassign [gate_via $name {*}$rest] x yt
+        }
+        vwire metal2 $x $yt $y
+        via1 $x $y
+        lappend xs $x
     }
-    return $result
+    hwire metal1 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    return $xs
 }
 
 # DRAWING
 
 proc anode::draw {x0 y0} {
-    variable origin
-    variable extent
+    variable caps
     variable devices
     namespace eval ::frontend {}
     if {![info exists ::frontend::reset_fingers]} {set ::frontend::reset_fingers 4}
-    set origin [list $x0 $y0]
-    set extent {}
+    draw::enter $x0 $y0
     set devices {}
     set saved_snap [snap list]
     snap internal
@@ -830,35 +710,16 @@ proc anode::draw {x0 y0} {
     vwire metal3 $xw $ycap $yg 0.38     ;# spans both via pads, to leave no notch
 
     # NOVDD
-    set xn [strip resetdrv.XMNNOVDD 1]
-    sd_via resetdrv.XMNNOVDD 1
-    vwire metal2 $xn [get resetdrv.XMNNOVDD yd] $t_novdd
-    via1 $xn $t_novdd
-    lassign [sd_via resetdrv.XMPNOVDD 0 [expr {[get resetdrv.XMPNOVDD yd] + 0.155}]] xp yp
-    vwire metal2 $xp $t_novdd $yp
-    via1 $xp $t_novdd
-    foreach {name dx} {resetdrv.XMNRSTPRESET -0.125 sense.XMNNOVDD 0 resetdrv.XMNGOFFPRESET 0} {
-        lassign [gate_via $name $dx] x y
-        vwire metal2 $x $y $t_novdd
-        via1 $x $t_novdd
-    }
-    hwire metal1 $t_novdd [expr {[lindex [gate resetdrv.XMNRSTPRESET] 0] - 0.125}] $xn
-    label_at NOVDD metal1 [expr {$xp - 1.0}] $t_novdd
+    set yp [expr {[get resetdrv.XMPNOVDD yd] + 0.155}]
+    set xs [bus $t_novdd [list {sd resetdrv.XMNNOVDD 1} [list sd resetdrv.XMPNOVDD 0 $yp] \
+        {gate resetdrv.XMNRSTPRESET -0.125} {gate sense.XMNNOVDD} {gate resetdrv.XMNGOFFPRESET}]]
+    label_at NOVDD metal1 [expr {[lindex $xs 1] - 1.0}] $t_novdd
 
     # qoff
     set y [get resetdrv.XMPQOFFVDD yd]
-    lassign [sd_via resetdrv.XMPQOFF 1 $y h] x
     sd_via resetdrv.XMPQOFFVDD 0 $y h
-    hwire metal2 $y $x [strip resetdrv.XMPQOFFVDD 0]
-    vwire metal2 $x $t_qoff $y
-    via1 $x $t_qoff
-    lassign [sd_via resetdrv.XMNQOFF 0] xn yn
-    vwire metal2 $xn $yn $t_qoff
-    via1 $xn $t_qoff
-    lassign [gate_via resetdrv.XMNGATEOFF 0.125] xg yg
-    vwire metal2 $xg $yg $t_qoff
-    via1 $xg $t_qoff
-    hwire metal1 $t_qoff $xg $xn
+    hwire metal2 $y [strip resetdrv.XMPQOFF 1] [strip resetdrv.XMPQOFFVDD 0]
+    bus $t_qoff [list [list sd resetdrv.XMPQOFF 1 $y h] {sd resetdrv.XMNQOFF 0} {gate resetdrv.XMNGATEOFF 0.125}]
 
     # qoffdn
     set y [expr {[get resetdrv.XMNQOFF yd] - 0.2}]
@@ -867,74 +728,20 @@ proc anode::draw {x0 y0} {
     hwire metal2 $y [strip resetdrv.XMNQOFF 1] [strip resetdrv.XMNQOFFVDD 0]
 
     # goffx
-    lassign [sd_via resetdrv.XMNGOFFX 1] xn yn
-    vwire metal2 $xn $yn $t_goffx
-    lassign [sd_via resetdrv.XMPGOFFX 1] xp yp
-    vwire metal2 $xp $t_goffx $yp
-    lassign [gate_via resetdrv.XMPGOFFXB] xg yg
-    vwire metal2 $xg $t_goffx $yg
-    foreach x [list $xn $xp $xg] {via1 $x $t_goffx}
-    hwire metal1 $t_goffx $xn $xg
+    lassign [bus $t_goffx {{sd resetdrv.XMNGOFFX 1} {sd resetdrv.XMPGOFFX 1} {gate resetdrv.XMPGOFFXB}}] - xp xg
     label_at goffx metal1 [expr {($xp + $xg) / 2}] $t_goffx
 
     # goffxb
-    set xs {}
-    foreach name {resetdrv.XMNGOFFXB resetdrv.XMNGOFFPRESET} {
-        lassign [sd_via $name 0] x y
-        vwire metal2 $x $y $t_goffxb
-        lappend xs $x
-    }
-    lassign [sd_via resetdrv.XMPGOFFXB 1] x y
-    vwire metal2 $x $t_goffxb $y
-    lappend xs $x
-    foreach name {resetdrv.XMPGOFFX resetdrv.XMPQOFF} {
-        lassign [gate_via $name] x y
-        vwire metal2 $x $t_goffxb $y
-        lappend xs $x
-    }
-    lassign [gate_via resetdrv.XMNQOFF 0.105] x y
-    vwire metal2 $x $y $t_goffxb
-    lappend xs $x
-    foreach x $xs {via1 $x $t_goffxb}
-    hwire metal1 $t_goffxb [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    bus $t_goffxb {{sd resetdrv.XMNGOFFXB 0} {sd resetdrv.XMNGOFFPRESET 0} {sd resetdrv.XMPGOFFXB 1}
+        {gate resetdrv.XMPGOFFX} {gate resetdrv.XMPQOFF} {gate resetdrv.XMNQOFF 0.105}}
 
     # novddb
-    set xs {}
-    foreach name {resetdrv.XMNQOFFVDD resetdrv.XMNNOVDD} {
-        lassign [gate_via $name] x y
-        vwire metal2 $x $y $t_goffx
-        lappend xs $x
-    }
-    foreach name {resetdrv.XMPQOFFVDD resetdrv.XMPNOVDD} {
-        lassign [gate_via $name] x y
-        vwire metal2 $x $t_goffx $y
-        lappend xs $x
-    }
-    lassign [sd_via resetdrv.XMPNOVDDB 0] x y
-    vwire metal2 $x $t_goffx $y
-    lappend xs $x
-    lassign [sd_via resetdrv.XMNNOVDDB 1] x y
-    vwire metal2 $x $y $t_goffx
-    lappend xs $x
-    foreach x $xs {via1 $x $t_goffx}
-    hwire metal1 $t_goffx [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    bus $t_goffx {{gate resetdrv.XMNQOFFVDD} {gate resetdrv.XMNNOVDD} {gate resetdrv.XMPQOFFVDD}
+        {gate resetdrv.XMPNOVDD} {sd resetdrv.XMPNOVDDB 0} {sd resetdrv.XMNNOVDDB 1}}
 
     # vddlow
-    set xs {}
-    lassign [sd_via resetdrv.XMNVDDSENSE 0] x y
-    vwire metal2 $x $y $t_goffxb
-    lappend xs $x
-    lassign [gate_via resetdrv.XMPNOVDDB] x y
-    vwire metal2 $x $t_goffxb $y
-    lappend xs $x
-    lassign [sd_via resetdrv.XMPVDDWEAK 1] x y
-    vwire metal2 $x $t_goffxb $y
-    lappend xs $x
-    lassign [gate_via resetdrv.XMNNOVDDB] xvl y
-    vwire metal2 $xvl $y $t_goffxb
-    lappend xs $xvl
-    foreach x $xs {via1 $x $t_goffxb}
-    hwire metal1 $t_goffxb [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    set xvl [lindex [bus $t_goffxb {{sd resetdrv.XMNVDDSENSE 0} {gate resetdrv.XMPNOVDDB}
+        {sd resetdrv.XMPVDDWEAK 1} {gate resetdrv.XMNNOVDDB}}] end]
 
     # SUPPLIES
     # VDD: left riser to the load gate and the thin PMOS rail, a second riser up
@@ -1003,7 +810,7 @@ proc anode::draw {x0 y0} {
     # MIM CAPACITORS
     # Other metal3 keeps 1.2 um from a bottom plate unless it joins the plate, and
     # the top plates are reached on metal4.
-    lassign [cap sense.XCVDDTRACK 36.5 16.0] cx1 cy1 cx2 cy2
+    lassign [mim anode_sense_XCVDDTRACK {*}[dict get $caps sense.XCVDDTRACK] 36.5 16.0] cx1 cy1 cx2 cy2
     set x [expr {$cx2 - 1.16}]
     set y [expr {$cy2 - 0.3}]
     via2 $x $y
@@ -1011,7 +818,7 @@ proc anode::draw {x0 y0} {
     via3 $xw $ycap h
     hwire metal4 $ycap $xw [expr {$cx1 + 0.9}] 0.4
 
-    lassign [cap resetdrv.XCVEXTRACK 39.9 12.2] cx1 cy1 cx2 cy2
+    lassign [mim anode_resetdrv_XCVEXTRACK {*}[dict get $caps resetdrv.XCVEXTRACK] 39.9 12.2] cx1 cy1 cx2 cy2
     set x 39.3
     stack $x $yb h
     hwire metal3 $yb $x $cx1 0.33
@@ -1023,7 +830,7 @@ proc anode::draw {x0 y0} {
     via2 $xvl $y
 
     # EXITS
-    set ytop [expr {ceil(([lindex $extent 3] + 0.2) * 10) / 10.0}]
+    set ytop [expr {ceil(([lindex $draw::extent 3] + 0.2) * 10) / 10.0}]
     set exits [dict create]
     set y $y_anode
     dict set exits ANODE [list metal2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]]
@@ -1046,10 +853,11 @@ proc anode::draw {x0 y0} {
     snap $saved_snap
 
     # Result in edit-cell coordinates
-    set result [dict create bbox [moved $x0 $y0 0 0 [expr {ceil([lindex $extent 2] * 10) / 10.0}] $ytop]]
+    set result [dict create bbox [moved 0 0 [expr {ceil([lindex $draw::extent 2] * 10) / 10.0}] $ytop]]
     dict for {net exit} $exits {
         lassign $exit layer a b c d
-        dict set result $net [list $layer {*}[moved $x0 $y0 $a $b $c $d]]
+        dict set result $net [list $layer {*}[moved $a $b $c $d]]
     }
+    draw::leave
     return $result
 }

@@ -11,33 +11,12 @@ namespace eval frontend {
     variable region_space 2.4    ;# keeps the regions' wells apart (nwell.8)
 }
 
+source [file join $frontend::here draw.tcl]
+namespace eval frontend {namespace import ::draw::*}
 source [file join $frontend::here anode.tcl]
 source [file join $frontend::here logic.tcl]
 
 # HELPERS
-
-proc frontend::um {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc frontend::rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-# A row of via2 cuts across a wire's width, each with its metal2 and metal3 pads
-proc frontend::via2_row {xc y width} {
-    set count [expr {max(1, int(($width - 0.1) / 0.5))}]
-    set start [expr {$xc - ($count - 1) * 0.25}]
-    for {set k 0} {$k < $count} {incr k} {
-        set x [expr {$start + $k * 0.5}]
-        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-        rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    }
-}
 
 proc frontend::exit_x {exit} {
     lassign $exit layer x1 y1 x2 y2

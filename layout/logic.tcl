@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 namespace eval logic {
 
     # DEVICE SIZES
@@ -94,34 +96,12 @@ namespace eval logic {
     variable ntrack2 15.7
     variable vss2 17.4
 
-    variable x0 0.0
-    variable y0 0.0
     variable dev
     array set dev {}
+    namespace import ::draw::*
 }
 
 # PRIMITIVES
-
-proc logic::um {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc logic::rect {layer x1 y1 x2 y2} {
-    variable x0
-    variable y0
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [um [expr {$x0 + $x1}]] [um [expr {$y0 + $y1}]] [um [expr {$x0 + $x2}]] [um [expr {$y0 + $y2}]]
-    paint $layer
-}
-
-proc logic::label {text layer x y} {
-    variable x0
-    variable y0
-    box [um [expr {$x0 + $x - 0.05}]] [um [expr {$y0 + $y - 0.05}]] \
-        [um [expr {$x0 + $x + 0.05}]] [um [expr {$y0 + $y + 0.05}]]
-    magic::label $text FreeSans 0.1um 0 0 0 c $layer
-}
 
 proc logic::size {name field} {
     variable holdoff
@@ -142,9 +122,8 @@ proc logic::size {name field} {
 # Only that side gets a gate contact, and the generator then shifts the channel off
 # the cell origin by 0.155 um (NMOS) or 0.18 um (PMOS) away from the contact.
 proc logic::mos {name device cx edge side} {
-    variable x0
-    variable y0
     variable dev
+    lassign $draw::origin x0 y0
     set model [size $device model]
     set w [size $device w]
     set l [size $device l]
@@ -197,7 +176,7 @@ proc logic::strip {name side} {
     return $dev($name,x[string index $side 0])
 }
 
-proc logic::pad {name} {
+proc logic::head {name} {
     variable dev
     return $dev($name,pad)
 }
@@ -224,34 +203,10 @@ proc logic::bridge {a b} {
     rect metal1 $xa [expr {$y - 0.13}] $xb [expr {$y + 0.13}]
 }
 
-proc logic::mcon {x y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc logic::via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc logic::via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc logic::via3 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # via1 on a source or drain strip, stretching the strip to reach it
 proc logic::drop {name side y} {
     stretch $name $side $y
-    via1 [strip $name $side] $y
+    via1 [strip $name $side] $y h v
 }
 
 # li strap from the gate head of each device to track y, then a jog to the via, by
@@ -272,12 +227,12 @@ proc logic::gate {names y {xv ""}} {
         }
         lappend lefts $left
     }
-    if {$xv eq ""} {set xv [pad [lindex $names end]]}
+    if {$xv eq ""} {set xv [head [lindex $names end]]}
     set from [tcl::mathfunc::min $xv {*}$lefts]
     set to [tcl::mathfunc::max $xv {*}$lefts]
     rect locali $from [expr {$y - 0.085}] [expr {$to + 0.17}] [expr {$y + 0.085}]
     mcon $xv $y
-    via1 $xv $y
+    via1 $xv $y h v
 }
 
 # A metal2 track spans the x positions given, which must include every pair of vias
@@ -294,45 +249,12 @@ proc logic::track {y args} {
     }
 }
 
-proc logic::riser {x ya yb} {
-    rect metal3 [expr {$x - 0.17}] $ya [expr {$x + 0.17}] $yb
-}
-
-# tap diffusion, li and metal1 of a supply rail
-proc logic::rail {kind x1 x2 y} {
-    if {$kind eq "n"} {
-        set diff nsd
-        set contact nsc
-    } else {
-        set diff psd
-        set contact psc
-    }
-    rect $diff $x1 [expr {$y - 0.235}] $x2 [expr {$y + 0.235}]
-    rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    rect metal1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
-    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-}
-
-# kit MIM capacitor centred on (cx, cy)
-proc logic::mim {name cx cy} {
-    variable x0
-    variable y0
+# Kit MIM capacitor with its bounding box centred on (cx, cy)
+proc logic::capacitor {name cx cy} {
     variable capacitors
     set w [dict get $capacitors $name w]
     set l [dict get $capacitors $name l]
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 logic_$name w $w l $l
-    set def [instance list celldef logic_$name]
-    select cell logic_$name
-    delete
-    getcell $def child 0 0 parent [um [expr {$x0 + $cx}]] [um [expr {$y0 + $cy}]]
-    identify logic_$name
-    select clear
-}
-
-proc logic::shift {value offset} {
-    return [expr {round(($value + $offset) * 1000.0) / 1000.0}]
+    return [mim logic_$name $w $l [expr {$cx - ($w + 1.86) / 2.0}] [expr {$cy - ($l + 0.4) / 2.0}]]
 }
 
 # Every table entry must be drawn with its number of fingers, and a device widened past
@@ -363,8 +285,6 @@ proc logic::check {} {
 # DRAWING
 
 proc logic::draw {ox oy} {
-    variable x0
-    variable y0
     variable dev
     variable width
     variable height
@@ -381,8 +301,7 @@ proc logic::draw {ox oy} {
     variable nedge2
     variable ntrack2
     variable vss2
-    set x0 $ox
-    set y0 $oy
+    draw::enter $ox $oy
     array unset dev
     set snapping [snap]
     snap internal
@@ -446,9 +365,9 @@ proc logic::draw {ox oy} {
 
     # SUPPLY RAILS, TAPS AND WELL
     rect nwell 0.1 6.0 [expr {$width - 0.1}] 13.7
-    rail p 0.3 [expr {$width - 0.3}] $vss1
-    rail n 0.4 [expr {$width - 0.4}] $vdd
-    rail p 0.3 [expr {$width - 0.3}] $vss2
+    tap_rail p 0.3 [expr {$width - 0.3}] $vss1
+    tap_rail n 0.4 [expr {$width - 0.4}] $vdd
+    tap_rail p 0.3 [expr {$width - 0.3}] $vss2
 
     foreach {name side} {
         XMgoffp r  XMgatebp l  XMoutp r  XMoutbp2 l  XMoutbp1 r  XMdetp l  XMdetbp l
@@ -508,42 +427,42 @@ proc logic::draw {ox oy} {
     # GATE, OUT and GOFF
     gate {XMgoffp XMgoffn} $L0
     gate {XMgatebp XMgatebn} $L0
-    rect metal2 0 [expr {$L0 - 0.13}] [expr {[pad XMgatebn] + 0.16}] [expr {$L0 + 0.13}]
-    via1 [strip XMoutp l] $L1
+    rect metal2 0 [expr {$L0 - 0.13}] [expr {[head XMgatebn] + 0.16}] [expr {$L0 + 0.13}]
+    via1 [strip XMoutp l] $L1 h v
     rect metal2 0 [expr {$L1 - 0.13}] [expr {[strip XMoutp l] + 0.16}] [expr {$L1 + 0.13}]
     set goff 3.55
-    via1 [strip XMgoffp l] $L2
+    via1 [strip XMgoffp l] $L2 h v
     track $L2 [strip XMgoffp l] $goff
-    via2 $goff $L2
-    riser $goff 0.3 $L2
-    via2 $goff 0.45
+    via2 $goff $L2 h
+    vwire metal3 $goff 0.3 $L2 0.34
+    via2 $goff 0.45 h
     rect metal2 [expr {$goff - 0.25}] 0 [expr {$goff + 0.25}] 0.8
 
     # outb
     gate {XMoutp XMoutn} $L2
     drop XMoutbp2 r $L2
     drop XMoutbn1 r $L2
-    track $L2 [pad XMoutn] [strip XMoutbn1 r]
+    track $L2 [head XMoutn] [strip XMoutbn1 r]
 
     # DET and its exit, with L1 left empty above it
     foreach {pmos nmos} {XMoutbp1 XMoutbn1  XMdetbp XMdetbn  XMdetp XMdetn  XMarmsetp2 XMarmkeepn2} {
         gate [list $pmos $nmos] $L0
     }
-    track $L0 [pad XMoutbn1] [pad XMarmkeepn2]
-    set det [pad XMdetn]
-    via2 $det $L0
-    riser $det 0.3 $L0
-    via2 $det 0.45
+    track $L0 [head XMoutbn1] [head XMarmkeepn2]
+    set det [head XMdetn]
+    via2 $det $L0 h
+    vwire metal3 $det 0.3 $L0 0.34
+    via2 $det 0.45 h
     rect metal2 [expr {$det - 0.25}] 0 [expr {$det + 0.25}] 0.8
 
     # armed and armedb
     gate {XMoutbp2 XMoutbn2} $L4
-    via1 [strip XMarmsetp2 r] $L4
+    via1 [strip XMarmsetp2 r] $L4 h v
     gate {XMarmedbp XMarmedbn} $L4
-    track $L4 [pad XMoutbn2] [pad XMarmedbn]
+    track $L4 [head XMoutbn2] [head XMarmedbn]
     gate {XMarmkeepp1 XMarmkeepn1} $L0
-    via1 [strip XMarmedbp r] $L0
-    track $L0 [pad XMarmkeepn1] [strip XMarmedbp r]
+    via1 [strip XMarmedbp r] $L0 h v
+    track $L0 [head XMarmkeepn1] [strip XMarmedbp r]
 
     # Set, keeper and clear nodes of the armed latch
     drop XMarmsetp2 l $PB
@@ -557,40 +476,40 @@ proc logic::draw {ox oy} {
     track $ntrack1 [strip XMarmkeepn2 l] [strip XMarmkeepn1 r]
 
     # detb and detl
-    via1 [strip XMdetbp r] $L2
+    via1 [strip XMdetbp r] $L2 h v
     gate {XMarmkeepp2 XMarmclrn2} $L2
     gate {XMdetlp XMdetln} $L2
-    track $L2 [strip XMdetbp r] [pad XMdetln]
+    track $L2 [strip XMdetbp r] [head XMdetln]
     set detl 28.0
-    via1 [strip XMdetlp r] $L5
+    via1 [strip XMdetlp r] $L5 h v
     gate {XMreqp1 XMreqn1} $L5
     track $L5 [strip XMdetlp r] $detl
-    via2 $detl $L5
-    riser $detl $L5 $M2
-    via2 $detl $M2
+    via2 $detl $L5 h
+    vwire metal3 $detl $L5 $M2 0.34
+    via2 $detl $M2 h
 
     # gateb
-    via1 [strip XMgatebp r] $L3
+    via1 [strip XMgatebp r] $L3 h v
     gate {XMarmsetp1 XMarmclrn1} $L3
     gate {XMrstp3 XMrstn3} $L3
-    track $L3 [strip XMgatebp r] [pad XMrstn3]
+    track $L3 [strip XMgatebp r] [head XMrstn3]
 
     # hdetb up to the charge pair and the hold NOR, between the two capacitors
     set hdetb 14.9
-    via1 [strip XMdetp r] $L5
+    via1 [strip XMdetp r] $L5 h v
     track $L5 [strip XMdetp r] $hdetb
-    via2 $hdetb $L5
-    riser $hdetb $L5 $M0
-    via2 $hdetb $M0
+    via2 $hdetb $L5 h
+    vwire metal3 $hdetb $L5 $M0 0.34
+    via2 $hdetb $M0 h
 
     # RST and its exit
     set rst $dev(XMrstp3,cx)
     drop XMrstp3 l $L0
     drop XMrstn3 r $L0
     track $L0 [strip XMrstp3 l] [strip XMrstn3 r]
-    via2 $rst $L0
-    riser $rst 0.3 $L0
-    via2 $rst 0.45
+    via2 $rst $L0 h
+    vwire metal3 $rst 0.3 $L0 0.34
+    via2 $rst 0.45 h
     rect metal2 [expr {$rst - 0.25}] 0 [expr {$rst + 0.25}] 0.8
     drop XMrstp3 r $PA
     drop XMrstp2 r $PA
@@ -599,23 +518,23 @@ proc logic::draw {ox oy} {
     # HOLD down from the hold NOR, and holdb
     set hold 24.1
     gate {XMholdbp XMholdbn} $L4
-    track $L4 $hold [pad XMholdbn]
-    via2 $hold $L4
-    riser $hold $L4 $M1
-    via2 $hold $M1
+    track $L4 $hold [head XMholdbn]
+    via2 $hold $L4 h
+    vwire metal3 $hold $L4 $M1 0.34
+    via2 $hold $M1 h
     gate {XMrstp1 XMrstn1} $L1
-    via1 [strip XMholdbp r] $L1
-    track $L1 [pad XMrstn1] [strip XMholdbp r]
+    via1 [strip XMholdbp r] $L1 h v
+    track $L1 [head XMrstn1] [strip XMholdbp r]
 
     # reqb and req
     gate {XMrstp2 XMrstn2} $L2
     gate {XMreqbp XMreqbn} $L2
     drop XMreqp4 l $L2
     drop XMreqn4 r $L2
-    track $L2 [pad XMrstn2] [strip XMreqp4 l] [strip XMreqn4 r]
-    via1 [strip XMreqbp r] $L0
+    track $L2 [head XMrstn2] [strip XMreqp4 l] [strip XMreqn4 r]
+    via1 [strip XMreqbp r] $L0 h v
     gate {XMreqp4 XMreqn4} $L0
-    track $L0 [strip XMreqbp r] [pad XMreqn4]
+    track $L0 [strip XMreqbp r] [head XMreqn4]
     drop XMreqp4 r $PA
     drop XMreqp3 r $PA
     track $PA [strip XMreqp4 r] [strip XMreqp3 r]
@@ -629,24 +548,24 @@ proc logic::draw {ox oy} {
     set crst 26.9
     set crstriser $dev(XMreqp2,cx)
     gate {XMreqp2 XMreqn2} $L1
-    track $L1 $crstriser [pad XMreqn2]
-    via2 $crstriser $L1
-    riser $crstriser $L1 $height
+    track $L1 $crstriser [head XMreqn2]
+    via2 $crstriser $L1 h
+    vwire metal3 $crstriser $L1 $height 0.34
     rect metal3 [expr {$crst - 0.17}] [expr {$height - 0.5}] [expr {$crstriser + 0.17}] $height
-    via2 $crstriser $M0
+    via2 $crstriser $M0 h
     gate {XMcrstbp XMcrstbn} $M0
-    track $M0 [pad XMcrstbn] $crstriser
+    track $M0 [head XMcrstbn] $crstriser
 
     # primed down to the request latch
     set primed 31.9
     gate {XMprimedp3 XMprimedn3} $M0
-    via1 [strip XMprimedbp r] $M0
-    track $M0 [pad XMprimedn3] $primed [strip XMprimedbp r]
-    via2 $primed $M0
-    riser $primed $L4 $M0
-    via2 $primed $L4
+    via1 [strip XMprimedbp r] $M0 h v
+    track $M0 [head XMprimedn3] $primed [strip XMprimedbp r]
+    via2 $primed $M0 h
+    vwire metal3 $primed $L4 $M0 0.34
+    via2 $primed $L4 h
     gate {XMreqp3 XMreqn3} $L4
-    track $L4 [pad XMreqn3] $primed
+    track $L4 [head XMreqn3] $primed
 
     # UPPER ROW GATE ROUTING
     foreach {pmos side} {XMrampp.1 r  XMcharge.1 r  XMholdp2.1 r  XMcrstbp r  XMprimedbp r} {
@@ -655,10 +574,10 @@ proc logic::draw {ox oy} {
 
     # VCON from the left edge to the starving gate
     gate XMstarve $M0
-    track $M0 0.2 [pad XMstarve]
-    via2 0.2 $M0
+    track $M0 0.2 [head XMstarve]
+    via2 0.2 $M0 h
     rect metal3 0 [expr {$M0 - 0.17}] 0.4 14.66
-    via3 0.2 14.5
+    via3 0.2 14.5 h
 
     # starve node
     drop XMstarve r $ptrack2
@@ -674,10 +593,10 @@ proc logic::draw {ox oy} {
     # timer, which climbs to the capacitor's top plate in metal4
     set timer 19.5
     gate {XMrampn XMrampp.1 XMrampp.2 XMrampp.3} $M1
-    via1 [strip XMcharge.1 r] $M1
+    via1 [strip XMcharge.1 r] $M1 h v
     track $M1 $timer [strip XMcharge.1 r]
-    via2 $timer $M1
-    via3 $timer $M1
+    via2 $timer $M1 h
+    via3 $timer $M1 h
     rect metal3 [expr {$timer - 0.3}] [expr {$M1 - 0.25}] [expr {$timer + 0.3}] [expr {$M1 + 0.2}]
 
     # hdetb on the charge pair and the NOR
@@ -689,27 +608,27 @@ proc logic::draw {ox oy} {
 
     # timerb
     # The NOR's second timerb via sits left of its gates, so that M2 stays free for detl.
-    via1 [strip XMrampp.1 r] $M2
+    via1 [strip XMrampp.1 r] $M2 h v
     drop XMrampp.3 r $M2
     gate XMholdp.1 $M2
     set nortimerb [expr {$nor + 2.13}]
     gate {XMholdn XMholdp.2} $M2 $nortimerb
-    track $M2 [strip XMrampp.1 r] [pad XMholdp.1] $nortimerb
+    track $M2 [strip XMrampp.1 r] [head XMholdp.1] $nortimerb
 
     # HOLD
-    via1 [strip XMholdp2.1 r] $M1
+    via1 [strip XMholdp2.1 r] $M1 h v
     track $M1 $hold [strip XMholdp2.1 r]
 
     # crstb, primedb and detl in the primed latch
-    via1 [strip XMcrstbp r] $M1
+    via1 [strip XMcrstbp r] $M1 h v
     gate {XMprimedp2 XMprimedn2} $M1
-    track $M1 [strip XMcrstbp r] [pad XMprimedn2]
+    track $M1 [strip XMcrstbp r] [head XMprimedn2]
     drop XMprimedp1 l $M1
     drop XMprimedn1 r $M1
     gate {XMprimedbp XMprimedbn} $M1
-    track $M1 [strip XMprimedp1 l] [strip XMprimedn1 r] [pad XMprimedbn]
+    track $M1 [strip XMprimedp1 l] [strip XMprimedn1 r] [head XMprimedbn]
     gate {XMprimedp1 XMprimedn1} $M2
-    track $M2 $detl [pad XMprimedn1]
+    track $M2 $detl [head XMprimedn1]
     drop XMprimedn2 l $ntrack2
     drop XMprimedn3 r $ntrack2
     track $ntrack2 [strip XMprimedn2 l] [strip XMprimedn3 r]
@@ -718,17 +637,17 @@ proc logic::draw {ox oy} {
     # Other metal3 must stay 1.2 um from a bottom plate and 1.34 um from capm, and
     # no via2 may sit under capm, so each bottom plate is tied down beside its capm
     # and each top plate leaves in metal4.
-    mim XCvcon 7.58 13.65
+    capacitor XCvcon 7.58 13.65
     rect metal4 0.035 14.3 2.3 14.7
     foreach xv {12.3 12.9} {
-        via1 $xv $vdd
-        via2 $xv $vdd
+        via1 $xv $vdd h v
+        via2 $xv $vdd h
     }
-    mim XCtimer 18.93 17.15
+    capacitor XCtimer 18.93 17.15
     rect metal4 [expr {$timer - 0.5}] [expr {$M1 - 0.165}] [expr {$timer + 0.165}] 16.4
     foreach xv {20.2 20.8} {
-        via1 $xv $vss2
-        via2 $xv $vss2
+        via1 $xv $vss2 h v
+        via2 $xv $vss2 h
     }
 
     # SUPPLY EXITS
@@ -751,7 +670,7 @@ proc logic::draw {ox oy} {
         OUT metal2 0.2 $L1  GATE metal2 0.2 $L0  VCON metal3 0.2 14.0 \
         CRST metal3 $crst [expr {$height - 0.2}]  HOLD metal2 $hold $L4 \
         armed metal2 9.5 $L4  req metal2 26.5 $L0  primed metal2 [expr {$primed + 1.0}] $M0  timer metal2 21.0 $M1] {
-        label $text $layer $xl $yl
+        label_at $text $layer $xl $yl
     }
     snap $snapping
 
@@ -768,15 +687,11 @@ proc logic::draw {ox oy} {
     dict set exits CRST [list metal3 [expr {$crst - 0.17}] [expr {$height - 0.5}] [expr {$crst + 0.17}] $height]
     dict for {net shape} $exits {
         if {$net eq "bbox"} {
-            set corners {}
-            foreach {xc yc} $shape {
-                lappend corners [shift $xc $ox] [shift $yc $oy]
-            }
-            dict set exits bbox $corners
+            dict set exits bbox [moved {*}$shape]
         } else {
-            lassign $shape layer xa ya xb yb
-            dict set exits $net [list $layer [shift $xa $ox] [shift $ya $oy] [shift $xb $ox] [shift $yb $oy]]
+            dict set exits $net [list [lindex $shape 0] {*}[moved {*}[lrange $shape 1 end]]]
         }
     }
+    draw::leave
     return $exits
 }
