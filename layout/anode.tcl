@@ -187,6 +187,38 @@ proc anode::row {names x y side {align bottom}} {
     return $x
 }
 
+# Strip k of a device from the left tap of its ring, before placement
+proc anode::strip_offset {name k} {
+    lassign [drawn_size $name] model w l nf
+    return [expr {[footprint $name] / 2.0 + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+# An NMOS row and a PMOS row above it in columns. Each column is a group of NMOS,
+# a group of PMOS and the PMOS group's offset from the NMOS group. A column starts
+# where both of its groups have room, so that one row takes a gap where the other
+# has grown. A gap of less than 0.6 um is left out, which moves the PMOS group by as
+# much, and a PMOS gap short of the wells' spacing gets its well filled in.
+proc anode::columns {columns x yn yp} {
+    set xn $x
+    set xp $x
+    foreach column $columns {
+        lassign $column nmos pmos offset
+        set start [expr {max($xn, $xp - $offset)}]
+        if {$start - $xn < 0.6} {set start $xn}
+        set xn [row $nmos $start $yn n]
+        if {$pmos eq {}} continue
+        set left [expr {$start + $offset}]
+        if {$left - $xp < 0.6} {set left $xp}
+        if {$left > $xp && $left - $xp < 2.7 && $xp > $x} {
+            set depth [expr {min([height [lindex $pmos 0]], $previous)}]
+            rect nwell $xp [expr {$yp - $depth - 0.475}] $left [expr {$yp + 0.475}]
+        }
+        set xp [row $pmos $left $yp s top]
+        set previous [height [lindex $pmos end]]
+    }
+    return [list $xn $xp]
+}
+
 # Width of a row of devices, as row draws it
 proc anode::span {names} {
     set width 0
@@ -213,6 +245,63 @@ proc anode::gate {name {k 0}} {
     return [list [lindex [get $name gates] $k] [get $name ygate]]
 }
 
+# Strips on the drain side (odd) or the source side (even) of a device
+proc anode::odd {name} {
+    set result {}
+    for {set k 1} {$k <= [get $name nf]} {incr k 2} {lappend result $k}
+    return $result
+}
+
+proc anode::even {name} {
+    set result {}
+    for {set k 0} {$k <= [get $name nf]} {incr k 2} {lappend result $k}
+    return $result
+}
+
+# Diffusion edges of a placed device
+proc anode::bottom {name} {
+    lassign [drawn_size $name] - w
+    return [expr {[get $name yd] - $w / 2.0}]
+}
+
+proc anode::top {name} {
+    lassign [drawn_size $name] - w
+    return [expr {[get $name yd] + $w / 2.0}]
+}
+
+# SIZES BEFORE PLACEMENT
+
+proc anode::height {name} {
+    lassign [drawn_size $name] model w l nf
+    return [lindex [ring_size $model $w $l $nf] 1]
+}
+
+proc anode::tallest {names} {
+    set most 0
+    foreach name $names {
+        set most [expr {max($most, [height $name])}]
+    }
+    return $most
+}
+
+# Distance from the rail side of a ring to the gate contacts on its other side,
+# as place draws them, for the device of the list that reaches furthest
+proc anode::reach {names} {
+    set most 0
+    foreach name $names {
+        lassign [drawn_size $name] model w
+        lassign [rules $model] - - poly_contact
+        set shift [grid [expr {($poly_contact + 0.035) / 2}]]
+        set most [expr {max($most, [height $name] / 2.0 - $shift + $w / 2.0 + $poly_contact)}]
+    }
+    return $most
+}
+
+# Up to the next point of the 5 nm grid
+proc anode::ceiling {value} {
+    return [expr {ceil($value * 200.0 - 1e-6) / 200.0}]
+}
+
 # WIRES AND VIAS
 
 # Source strip down or up to the rail on the ring side away from the gate contacts
@@ -229,12 +318,29 @@ proc anode::rail {names} {
     set y [get [lindex $names 0] yrail]
     set left {}
     set right {}
+    set spans {}
     foreach name $names {
         lassign [get $name ring] x1 - x2
         rect li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
-        rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+        lappend spans [list [expr {$x1 + 0.2}] [expr {$x2 - 0.2}]]
         lappend left $x1
         lappend right $x2
+    }
+
+    # Contact strips of rings from two rows that overlap or nearly meet are merged,
+    # since Magic's cuts in two such strips come closer than the contact spacing.
+    set merged {}
+    foreach span [lsort -real -index 0 $spans] {
+        lassign $span a b
+        if {[llength $merged] && $a < [lindex $merged end 1] + 0.39} {
+            lset merged end 1 [expr {max($b, [lindex $merged end 1])}]
+        } else {
+            lappend merged $span
+        }
+    }
+    foreach span $merged {
+        lassign $span a b
+        rect mcon $a [expr {$y - 0.085}] $b [expr {$y + 0.085}]
     }
     rect metal1 [expr {[tcl::mathfunc::min {*}$left] - 0.06}] [expr {$y - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$right] + 0.06}] [expr {$y + 0.15}]
@@ -305,26 +411,50 @@ proc anode::draw {x0 y0} {
     # Bottom to top: the long NMOS, the main NMOS row on the same VSS rail, the VEX
     # PMOS row with the long VEX PMOS on its rail, the VDD PMOS of the sense stage,
     # and the thin-oxide devices at the top left.
-    set ya 2.44                             ;# VSS rail
-    set yb 14.2                             ;# VEX rail
-    set ythin [expr {$yb + 2.75}]           ;# thin-oxide rails
-
-    set x [row {pquench.XMLOAD} 0.6 $ya s top]
-    row {sense.XMNVEXSENSE} $x $ya s top
-
+    set long_n {pquench.XMLOAD sense.XMNVEXSENSE}
     set nrow {resetdrv.XMNRESET resetdrv.XMNRSTX resetdrv.XMNRSTPRESET resetdrv.XMNRSTXB
         sense.XMNSENSE resetdrv.XMNGATEOFF sense.XMNDET sense.XMNNOVEX sense.XMNNOVDD
         resetdrv.XMNGOFFX resetdrv.XMNGOFFXB resetdrv.XMNGOFFPRESET resetdrv.XMNQOFF
         resetdrv.XMNQOFFVDD resetdrv.XMNVDDSENSE resetdrv.XMNNOVDDB resetdrv.XMNNOVDD}
-    row $nrow 0.6 $ya n
-
-    # The shifter PMOS sit over their NMOS, next to the reset NMOS.
     set prow_a {resetdrv.XMPRSTX resetdrv.XMPRSTX2 resetdrv.XMPRSTXB resetdrv.XMPRSTXB2
         sense.XMPSENSE aquench.XMQUENCH}
     set prow_b {resetdrv.XMPGOFFX resetdrv.XMPGOFFXB resetdrv.XMPQOFF resetdrv.XMPQOFFVDD
         resetdrv.XMPNOVDDB resetdrv.XMPNOVDD}
-    row $prow_a [lindex [get resetdrv.XMNRSTX ring] 0] $yb s top
-    set x [row $prow_b [lindex [get resetdrv.XMNGOFFX ring] 0] $yb s top]
+    set ya [expr {0.4 + [tallest $long_n]}]             ;# VSS rail
+
+    # Metal1 tracks between the NMOS and PMOS rows, crossed by metal2 risers. The
+    # tracks up to qoff run under the shifter and sense PMOS, the rest only under
+    # the gate-OFF PMOS, and the gates of each PMOS row keep 0.79 um above the
+    # last track that runs under it.
+    set t_anode [expr {$ya + [reach $nrow] + 1.23}]
+    set t_qg [expr {$t_anode + 1.0}]
+    set t_rstxb $t_qg
+    set t_novex [expr {$t_anode + 1.5}]
+    set t_novdd [expr {$t_anode + 2.0}]
+    set t_qoff [expr {$t_anode + 2.5}]
+    set t_goffx [expr {$t_anode + 3.0}]
+    set t_goffxb [expr {$t_anode + 3.5}]
+    set yb [ceiling [expr {max($t_qoff + 0.79 + [reach $prow_a], $t_goffxb + 0.79 + [reach $prow_b])}]]
+    set ythin [expr {$yb + 2.75}]                       ;# thin-oxide rails
+
+    set x [row {pquench.XMLOAD} 0.6 $ya s top]
+    row {sense.XMNVEXSENSE} $x $ya s top
+
+    # The shifter PMOS sit over their NMOS next to the reset NMOS, the inner drain
+    # of the shifter's inverter PMOS over its NMOS drain, the QG drain of the sense
+    # PMOS over the gate-OFF NMOS drain, and the gate-OFF PMOS over their NMOS.
+    set over_rstxb [expr {[strip_offset resetdrv.XMNRSTXB 0] - [strip_offset resetdrv.XMPRSTXB 1]}]
+    set over_qg [expr {[footprint sense.XMNSENSE] + 0.03 + [strip_offset resetdrv.XMNGATEOFF 0]
+        - [strip_offset sense.XMPSENSE 1]}]
+    set sense_n {sense.XMNSENSE resetdrv.XMNGATEOFF sense.XMNDET sense.XMNNOVEX sense.XMNNOVDD}
+    set goff_n {resetdrv.XMNGOFFX resetdrv.XMNGOFFXB resetdrv.XMNGOFFPRESET resetdrv.XMNQOFF
+        resetdrv.XMNQOFFVDD resetdrv.XMNVDDSENSE resetdrv.XMNNOVDDB resetdrv.XMNNOVDD}
+    set layout [list {resetdrv.XMNRESET {} 0} \
+        {{resetdrv.XMNRSTX resetdrv.XMNRSTPRESET} {resetdrv.XMPRSTX resetdrv.XMPRSTX2} 0} \
+        [list resetdrv.XMNRSTXB {resetdrv.XMPRSTXB resetdrv.XMPRSTXB2} $over_rstxb] \
+        [list $sense_n {sense.XMPSENSE aquench.XMQUENCH} $over_qg] \
+        [list $goff_n $prow_b 0]]
+    lassign [columns $layout 0.6 $ya $yb] - x
     # The long PMOS overhangs the row on the right, to keep its well 0.7 um from
     # the release NMOS marker.
     lassign [drawn_size resetdrv.XMPVDDWEAK] model w l nf
@@ -353,21 +483,29 @@ proc anode::draw {x0 y0} {
     lassign [get sense.XMPBUFA ring] - y2 x2
     rect nwell [expr {$x1 - 0.265}] $y1 [expr {$x2 + 0.265}] [expr {$y2 + 0.265}]
 
-    # Sense PMOS on VDD, 2 um from the VEX well below and from the thin-oxide well
-    # on the left. The release, detector and enable PMOS share their top ring side
-    # with the weak PMOS above them, and that side carries the VDD rail.
-    set ylow [expr {[lindex [get resetdrv.XMPVDDWEAK ring] 3] + 2.95}]
-    lassign [drawn_size sense.XMPVEXOK] model w l nf
-    set yvdd [expr {$ylow + [lindex [ring_size $model $w $l $nf] 1]}]
-    set xband [expr {$xthin + 2.83}]
-    set prow_vdd {sense.XMPRLS sense.XMPDET sense.XMPVEXOK}
-    row $prow_vdd $xband $yvdd s top
-    place sense.XMPVEXWEAK $xband $yvdd n
-
     # Release NMOS in the gap between the thin-oxide well, the VEX wells and the
     # sense PMOS well. Its thick-oxide marker keeps 0.7 um from each of them.
     set x [expr {[lindex [get resetdrv.XMPRSTB2 ring] 2] + 1.315}]
     place sense.XMNRLS $x [expr {$yb + 1.52}] n
+
+    # Sense PMOS on VDD, 2 um from the VEX well below and from the thin-oxide well
+    # on the left. The release, detector and enable PMOS share their top ring side
+    # with the weak PMOS above them, and that side carries the VDD rail. Those over
+    # the release NMOS keep their rings 1.1 um above its ring, for the 0.76 um
+    # from their diffusion to its tap.
+    set prow_vdd {sense.XMPRLS sense.XMPDET sense.XMPVEXOK}
+    set xband [expr {$xthin + 2.83}]
+    set yvdd [expr {[lindex [get resetdrv.XMPVDDWEAK ring] 3] + 2.95 + [tallest $prow_vdd]}]
+    set x $xband
+    lassign [get sense.XMNRLS ring] x1 - x2 y2
+    foreach name $prow_vdd {
+        if {$x < $x2 + 1.0 && $x + [footprint $name] > $x1 - 1.0} {
+            set yvdd [expr {max($yvdd, $y2 + 1.1 + [height $name])}]
+        }
+        set x [expr {$x + [footprint $name]}]
+    }
+    row $prow_vdd $xband $yvdd s top
+    place sense.XMPVEXWEAK $xband $yvdd n
 
     # RAILS AND TIES
     rail [concat $nrow pquench.XMLOAD sense.XMNVEXSENSE]
@@ -381,48 +519,42 @@ proc anode::draw {x0 y0} {
     foreach name [dict keys $devices] {
         gate_strap $name
     }
-    foreach {name strips} {
-        pquench.XMLOAD 1  sense.XMNVEXSENSE 1
-        resetdrv.XMNRESET even  resetdrv.XMNRSTX even  resetdrv.XMNRSTPRESET 1
-        resetdrv.XMNRSTXB 1  sense.XMNSENSE 0  resetdrv.XMNGATEOFF 1  sense.XMNDET even
-        sense.XMNNOVEX 1  sense.XMNNOVDD 1  resetdrv.XMNGOFFX 0  resetdrv.XMNGOFFXB 1
-        resetdrv.XMNGOFFPRESET 1  resetdrv.XMNQOFFVDD 1  resetdrv.XMNVDDSENSE 1
-        resetdrv.XMNNOVDDB 0  resetdrv.XMNNOVDD 0
-        resetdrv.XMPRSTX2 even  resetdrv.XMPRSTXB2 1  sense.XMPSENSE even  aquench.XMQUENCH 0
-        resetdrv.XMPGOFFX 0  resetdrv.XMPGOFFXB 0  resetdrv.XMPQOFF 0  resetdrv.XMPQOFFVDD 1
-        resetdrv.XMPNOVDDB 1  resetdrv.XMPNOVDD 1  resetdrv.XMPVDDWEAK 0
-        sense.XMPVEXOK even  sense.XMPVEXWEAK 0  sense.XMPRLS 1  sense.XMNRLS even
-        resetdrv.XMNRSTB2 1  resetdrv.XMNGOFFB 1  resetdrv.XMPRSTB 1  resetdrv.XMPRSTB2 1
-        resetdrv.XMPGOFFB 1
-        sense.XMNBUFA 0  sense.XMNBUFB 0  sense.XMPBUFB#1 0  sense.XMPBUFB#2 1
-        sense.XMPBUFA 1} {
-        if {$strips eq "even"} {
-            for {set k 0} {$k <= [get $name nf]} {incr k 2} {tie $name $k}
-        } else {
-            tie $name $strips
+    # Source strips, on the even or the odd side of each device
+    foreach {name side} {
+        pquench.XMLOAD odd  sense.XMNVEXSENSE odd
+        resetdrv.XMNRESET even  resetdrv.XMNRSTX even  resetdrv.XMNRSTPRESET odd
+        resetdrv.XMNRSTXB odd  sense.XMNSENSE even  resetdrv.XMNGATEOFF odd  sense.XMNDET even
+        sense.XMNNOVEX odd  sense.XMNNOVDD odd  resetdrv.XMNGOFFX even  resetdrv.XMNGOFFXB odd
+        resetdrv.XMNGOFFPRESET odd  resetdrv.XMNQOFFVDD odd  resetdrv.XMNVDDSENSE odd
+        resetdrv.XMNNOVDDB even  resetdrv.XMNNOVDD even
+        resetdrv.XMPRSTX2 even  resetdrv.XMPRSTXB2 odd  sense.XMPSENSE even  aquench.XMQUENCH even
+        resetdrv.XMPGOFFX even  resetdrv.XMPGOFFXB even  resetdrv.XMPQOFF even
+        resetdrv.XMPQOFFVDD odd  resetdrv.XMPNOVDDB odd  resetdrv.XMPNOVDD odd
+        resetdrv.XMPVDDWEAK even  sense.XMPVEXOK even  sense.XMPVEXWEAK even  sense.XMPRLS odd
+        sense.XMNRLS even  resetdrv.XMNRSTB2 odd  resetdrv.XMNGOFFB odd  resetdrv.XMPRSTB odd
+        resetdrv.XMPRSTB2 odd  resetdrv.XMPGOFFB odd
+        sense.XMNBUFA even  sense.XMNBUFB even  sense.XMPBUFB#1 even  sense.XMPBUFB#2 odd
+        sense.XMPBUFA odd} {
+        foreach k [$side $name] {
+            tie $name $k
         }
     }
 
     # SIGNAL NETS
-    # Metal1 tracks between the NMOS and PMOS rows, crossed by metal2 risers
-    set t_anode 7.6
-    set t_qg 8.6
-    set t_rstxb 8.6
-    set t_novex 9.1
-    set t_novdd 9.6
-    set t_qoff 10.1
-    set t_goffx 10.6
-    set t_goffxb 11.1
-    set y_anode 4.595                       ;# ANODE exit
+    set y_anode [get resetdrv.XMNRESET yd]              ;# ANODE exit
 
-    # Metal2 tracks in the channel between the thin-oxide tiers. The NAND gate on
+    # Metal2 tracks in the channel between the thin-oxide tiers, spread evenly from
+    # above the lower tier's gates to below the buffer's gates. The NAND gate on
     # DETR is reached from below and the buffer gates on detq from above, so detq
     # runs under DETR and each track is crossed by the other's metal1 drops.
-    set t_rst 20.25
-    set t_goff 20.7
-    set t_detq 21.13
-    set t_detr 21.56
-    set t_detn 22.0
+    set lower [expr {$ythin + [reach {resetdrv.XMNRSTB resetdrv.XMNRSTB2 resetdrv.XMNGOFFB
+        resetdrv.XMPRSTB resetdrv.XMPGOFFB}] + 0.505}]
+    set upper [expr {$ybuf - [reach [concat $buf_n $buf_p]] - 0.465}]
+    set pitch [expr {($upper - $lower) / 4.0}]
+    if {$pitch < 0.43} {
+        error "the thin-oxide channel is [format %.3f [expr {$upper - $lower}]] um, short of its five tracks"
+    }
+    lassign [lmap k {0 1 2 3 4} {grid [expr {$lower + $k * $pitch}]}] t_rst t_goff t_detq t_detr t_detn
 
     # ANODE
     # Reset NMOS drains out to the left edge, then one track to the sense gates
@@ -450,7 +582,7 @@ proc anode::draw {x0 y0} {
     vwire metal2 $xq $t_anode $yq
 
     # QG
-    set y 4.3
+    set y [expr {[bottom sense.XMNSENSE] + 1.205}]
     set xn [strip sense.XMNSENSE 1]
     set xo [strip resetdrv.XMNGATEOFF 0]
     sd_via sense.XMNSENSE 1 $y h
@@ -490,18 +622,18 @@ proc anode::draw {x0 y0} {
     # rstx
     # The reset gate strap runs on into the shifter NMOS beside it.
     set yg [get resetdrv.XMNRESET ygate]
-    set xr 5.35
+    set xr [expr {[lindex [get resetdrv.XMNRSTX ring] 0] + 0.22}]
     hwire metal1 $yg [lindex [get resetdrv.XMNRESET gates] 0] [expr {$xr + 0.1}] 0.23
     via1 $xr $yg
-    set y [get resetdrv.XMNRSTX yd]
+    set y [expr {min([get resetdrv.XMNRSTX yd], [top resetdrv.XMNRSTPRESET] - 0.5)}]
     vwire metal2 $xr $y $yg
     hwire metal2 $y $xr [strip resetdrv.XMNRSTPRESET 0]
-    foreach k {1 3} {sd_via resetdrv.XMNRSTX $k $y h}
+    foreach k [odd resetdrv.XMNRSTX] {sd_via resetdrv.XMNRSTX $k $y h}
     sd_via resetdrv.XMNRSTPRESET 0 $y h
     label_at rstx metal2 [strip resetdrv.XMNRSTX 2] $y
     set xd [strip resetdrv.XMPRSTX 1]
-    set yp 12.0
-    sd_via resetdrv.XMPRSTX 1 $yp h
+    set yp [expr {max([top resetdrv.XMPRSTX] - 1.545, [bottom resetdrv.XMPRSTX] + 0.455)}]
+    foreach k [odd resetdrv.XMPRSTX] {sd_via resetdrv.XMPRSTX $k $yp h}
     vwire metal2 $xd $y $yp
     lassign [gate_via resetdrv.XMPRSTXB -0.105 h] xg yg
     hwire metal2 $yp $xd $xg
@@ -515,45 +647,51 @@ proc anode::draw {x0 y0} {
     via1 $xg $t_rstxb
     # The NMOS drain lies under the PMOS drain, so one riser serves both.
     set xb [strip resetdrv.XMPRSTXB 1]
-    sd_via resetdrv.XMPRSTXB 1 12.75
+    set yp [expr {[top resetdrv.XMPRSTXB] - 0.795}]
+    foreach k [odd resetdrv.XMPRSTXB] {sd_via resetdrv.XMPRSTXB $k $yp}
     set xn [strip resetdrv.XMNRSTXB 0]
-    sd_via resetdrv.XMNRSTXB 0 4.6
-    vwire metal2 $xn 4.6 12.75
+    lassign [sd_via resetdrv.XMNRSTXB 0] - yn
+    vwire metal2 $xn $yn $yp
+    hwire metal2 $yp $xb $xn
     via1 $xn $t_rstxb
     hwire metal1 $t_rstxb $xg $xn
     label_at rstxb metal1 [expr {($xg + $xb) / 2}] $t_rstxb
 
     # rstxup and rstxbup
-    set y 13.3
-    foreach k {0 2} {sd_via resetdrv.XMPRSTX $k $y h}
-    sd_via resetdrv.XMPRSTX2 1 $y h
-    hwire metal2 $y [strip resetdrv.XMPRSTX 0] [strip resetdrv.XMPRSTX2 1]
-    set y 13.35
-    sd_via resetdrv.XMPRSTXB 0 $y h
-    sd_via resetdrv.XMPRSTXB2 0 $y h
-    hwire metal2 $y [strip resetdrv.XMPRSTXB 0] [strip resetdrv.XMPRSTXB2 0]
+    set y [expr {[top resetdrv.XMPRSTX] - 0.245}]
+    foreach k [even resetdrv.XMPRSTX] {sd_via resetdrv.XMPRSTX $k $y h}
+    foreach k [odd resetdrv.XMPRSTX2] {sd_via resetdrv.XMPRSTX2 $k $y h}
+    hwire metal2 $y [strip resetdrv.XMPRSTX 0] [strip resetdrv.XMPRSTX2 [lindex [odd resetdrv.XMPRSTX2] end]]
+    set y [expr {[top resetdrv.XMPRSTXB] - 0.195}]
+    foreach k [even resetdrv.XMPRSTXB] {sd_via resetdrv.XMPRSTXB $k $y h}
+    foreach k [even resetdrv.XMPRSTXB2] {sd_via resetdrv.XMPRSTXB2 $k $y h}
+    hwire metal2 $y [strip resetdrv.XMPRSTXB 0] [strip resetdrv.XMPRSTXB2 [lindex [even resetdrv.XMPRSTXB2] end]]
 
     # rstb
-    # NAND output to both shifter inputs on one metal3 drop
-    set y 18.6
+    # NAND output to both shifter inputs on one metal3 drop, which keeps 1.55 um
+    # left of the GOFF riser. The gate straps of both shifter devices run out to it.
+    set xgoff [expr {[lindex [get resetdrv.XMPRSTB2 ring] 2] - 0.17}]
+    set y [expr {[bottom resetdrv.XMNRSTB] + 1.175}]
     sd_via resetdrv.XMNRSTB 0 $y h
     sd_via resetdrv.XMPRSTB 0 $y h
     sd_via resetdrv.XMPRSTB2 0 $y h
-    set xrstb 9.45
+    set xrstb [expr {$xgoff - 1.55}]
     hwire metal2 $y [strip resetdrv.XMNRSTB 0] [strip resetdrv.XMPRSTB2 0]
     via2 $xrstb $y
     set yn [get resetdrv.XMNRSTX ygate]
     vwire metal3 $xrstb $yn $y 0.3
     hwire metal1 $yn [lindex [get resetdrv.XMNRSTX gates] end] [expr {$xrstb + 0.1}] 0.23
     stack $xrstb $yn h
-    stack $xrstb [get resetdrv.XMPRSTX2 ygate] h
+    set yp [get resetdrv.XMPRSTX2 ygate]
+    hwire metal1 $yp [lindex [get resetdrv.XMPRSTX2 gates] 0] $xrstb 0.23
+    stack $xrstb $yp h
 
     # rstbdn
-    hwire metal1 18.0 [strip resetdrv.XMNRSTB 1] [strip resetdrv.XMNRSTB2 0]
+    hwire metal1 [expr {[bottom resetdrv.XMNRSTB] + 0.575}] [strip resetdrv.XMNRSTB 1] [strip resetdrv.XMNRSTB2 0]
 
     # RST
     # Lower-tier gates up to the channel, then out at the top and down to the shifter
-    set x_rst 1.5
+    set x_rst [expr {[lindex [gate resetdrv.XMNRSTB] 0] + 0.11}]
     foreach name {resetdrv.XMNRSTB resetdrv.XMPRSTB} {
         lassign [gate $name] x y
         vwire metal1 $x [expr {$y - 0.115}] $t_rst 0.29
@@ -562,7 +700,7 @@ proc anode::draw {x0 y0} {
     # via2 stack.
     via1 $x_rst $t_rst h
     via1 [lindex [gate resetdrv.XMPRSTB] 0] $t_rst h
-    set xrst 13.92
+    set xrst [expr {[lindex [gate resetdrv.XMPRSTXB2] 0] - 0.245}]
     hwire metal2 $t_rst $x_rst $xrst
     label_at RST metal2 [expr {$x_rst + 2.0}] $t_rst
     via2 $x_rst $t_rst h
@@ -579,11 +717,10 @@ proc anode::draw {x0 y0} {
         vwire metal1 $x [expr {$y - 0.115}] $t_goff 0.29
         via1 $x $t_goff h
     }
-    set xgoff 11.0
     hwire metal2 $t_goff [lindex [gate resetdrv.XMNGOFFB] 0] $xgoff
     label_at GOFF metal2 [expr {$xgoff - 1.0}] $t_goff
     via2 $xgoff $t_goff h
-    set y 17.0
+    set y [expr {[get sense.XMNRLS yd] + 0.125}]
     vwire metal3 $xgoff $y $t_goff 0.3
     via2 $xgoff $y h
     lassign [gate_via resetdrv.XMNGOFFXB 0.105] x1 y1
@@ -615,10 +752,17 @@ proc anode::draw {x0 y0} {
     via2 $xd $y
     set y_detq [expr {[get sense.XMPDET yd] + 0.53}]
     vwire metal3 $xd $y $y_detq 0.3
+    # The riser lands on the nearest detector PMOS drain where it would crowd one.
+    set xq [nearest [lmap k [odd sense.XMPDET] {strip sense.XMPDET $k}] $xd]
+    if {abs($xq - $xd) < 0.49} {
+        vwire metal3 $xd $y_detq [expr {$y_detq + 0.165}] 0.3
+        hwire metal3 $y_detq $xd $xq 0.33
+        set xd $xq
+    }
     via2 $xd $y_detq h
-    foreach k {1 3 5} {sd_via sense.XMPDET $k $y_detq h}
+    foreach k [odd sense.XMPDET] {sd_via sense.XMPDET $k $y_detq h}
     set xt [lindex [get sense.XMPDET ring] 0]
-    hwire metal2 $y_detq $xt [expr {max($xd, [strip sense.XMPDET 5])}]
+    hwire metal2 $y_detq $xt [expr {max($xd, [strip sense.XMPDET [lindex [odd sense.XMPDET] end]])}]
     vwire metal2 $xt $t_detq $y_detq
     foreach name {sense.XMNBUFA sense.XMPBUFA} {
         lassign [gate $name] x y
@@ -630,18 +774,23 @@ proc anode::draw {x0 y0} {
     # DETR
     # Release NMOS drains up one metal3 riser to the release PMOS drain, then one
     # line west to the NAND PMOS gate, which drops to the channel for the NAND NMOS.
-    # The NMOS drains are joined below the GOFF lines.
+    # The NMOS drains are joined below the GOFF lines, and the riser leaves from the
+    # drain furthest from the RST riser, which crosses the release NMOS.
     set y [expr {[get sense.XMNRLS yd] - 0.325}]
-    set xrls [strip sense.XMNRLS 3]
-    foreach k {1 3} {sd_via sense.XMNRLS $k $y h}
-    hwire metal2 $y [strip sense.XMNRLS 1] $xrls
+    set drains [lmap k [odd sense.XMNRLS] {strip sense.XMNRLS $k}]
+    set xrls [lindex $drains end]
+    foreach x $drains {
+        if {abs($x - $xrst) > abs($xrls - $xrst)} {set xrls $x}
+    }
+    foreach k [odd sense.XMNRLS] {sd_via sense.XMNRLS $k $y h}
+    hwire metal2 $y [lindex $drains 0] [lindex $drains end]
     via2 $xrls $y
     set y_detr [get sense.XMPRLS yd]
     vwire metal3 $xrls $y $y_detr 0.3
     via2 $xrls $y_detr h
-    sd_via sense.XMPRLS 0 $y_detr h
+    lassign [sd_via sense.XMPRLS 0 $y_detr h] x
     lassign [gate_via resetdrv.XMPRSTB2] xp yp
-    hwire metal2 $y_detr $xp $xrls
+    hwire metal2 $y_detr $xp [expr {max($xrls, $x)}]
     label_at DETR metal2 [expr {$xp + 1.0}] $y_detr
     vwire metal2 $xp $t_detr $yp
     lassign [gate resetdrv.XMNRSTB2] x y
@@ -676,19 +825,28 @@ proc anode::draw {x0 y0} {
 
     # detup
     set y [expr {[get sense.XMPDET yd] - 0.55}]
-    foreach k {0 2 4 6} {sd_via sense.XMPDET $k $y h}
+    foreach k [even sense.XMPDET] {sd_via sense.XMPDET $k $y h}
     for {set k 1} {$k < [get sense.XMPVEXOK nf]} {incr k 2} {sd_via sense.XMPVEXOK $k $y h}
     hwire metal2 $y [strip sense.XMPDET 0] [strip sense.XMPVEXOK [expr {[get sense.XMPVEXOK nf] - 1}]]
 
     # novex
+    # The riser from the long NMOS steps aside on metal3 where it would meet the
+    # rstxb riser at the track.
     lassign [sd_via sense.XMNVEXSENSE 0] xv yv
     via2 $xv $yv
     vwire metal3 $xv $yv $t_novex 0.3
-    stack $xv $t_novex h
+    set xt $xv
+    set xn [strip resetdrv.XMNRSTXB 0]
+    if {abs($xn - $xv) < 0.43} {
+        set xt [expr {$xn - 0.6}]
+        vwire metal3 $xv $t_novex [expr {$t_novex + 0.165}] 0.3
+        hwire metal3 $t_novex $xv $xt 0.33
+    }
+    stack $xt $t_novex h
     lassign [gate_via sense.XMNNOVEX] xnovex yn
     vwire metal2 $xnovex $yn $t_novex
     stack $xnovex $t_novex h
-    hwire metal1 $t_novex $xv $xnovex
+    hwire metal1 $t_novex $xt $xnovex
     # The strap is reached at a gate contact, because a via pad between two
     # contacts leaves a metal1 notch against the next one.
     set yg [get sense.XMPVEXOK ygate]
@@ -754,7 +912,7 @@ proc anode::draw {x0 y0} {
     hwire metal2 $y $xl $x
     vwire metal3 $xl $y $yl 0.4
     via2 $xl $yl h
-    set xvdd 12.5
+    set xvdd [expr {$xgoff + 1.5}]
     hwire metal2 $yl $xl $xvdd
     via2 $xvdd $yl h
     set x [expr {[lindex [get resetdrv.XMPRSTB ring] 0] + 0.37}]
@@ -769,8 +927,7 @@ proc anode::draw {x0 y0} {
 
     # The right riser turns to metal2 below the tracking capacitor, whose bottom
     # plate keeps other metal3 at 1.34 um.
-    set xr 37.435
-    lassign [gate_via_at resetdrv.XMNVDDSENSE $xr] - ysense
+    lassign [gate_via resetdrv.XMNVDDSENSE] xr ysense
     via2 $xr $ysense
     set yturn [expr {$yb + 0.4}]
     vwire metal3 $xr $ysense $yturn 0.3
@@ -782,7 +939,7 @@ proc anode::draw {x0 y0} {
 
     # VSS: left riser to both thin NMOS rails and the release NMOS rail, right
     # riser from the exit at the weak PMOS gate
-    set x 3.3
+    set x [expr {[lindex [get sense.XMNBUFB ring] 2] - 0.49}]
     stack $x $ya h
     stack $x $ythin h
     stack $x $ybuf h
@@ -793,14 +950,17 @@ proc anode::draw {x0 y0} {
     via1 $xn $y h
     vwire metal3 $x $ya $ybuf 0.3
     label_at VSS metal1 [expr {$x + 1.0}] $ya
-    set xs 31.0
+    # The right riser climbs over the gate-OFF preset NMOS, clear of the GOFF risers
+    # and of the weak PMOS drain.
+    set xs [expr {min([lindex [get resetdrv.XMNGOFFPRESET ring] 0] + 1.11, [strip sense.XMPVEXWEAK 1] - 0.7)}]
     set ywg [get sense.XMPVEXWEAK ygate]
     stack $xs $ya h
     stack $xs $ywg h
     vwire metal3 $xs $ya $ywg 0.3
 
     # VEX
-    set x 23.5
+    # The riser climbs between the shifter and gate-OFF PMOS rows.
+    set x [expr {[lindex [get sense.XMNNOVDD ring] 0] + 0.09}]
     set y [get sense.XMNVEXSENSE ygate]
     stack $x $y h
     stack $x $yb h
@@ -810,7 +970,8 @@ proc anode::draw {x0 y0} {
     # MIM CAPACITORS
     # Other metal3 keeps 1.2 um from a bottom plate unless it joins the plate, and
     # the top plates are reached on metal4.
-    lassign [mim anode_sense_XCVDDTRACK {*}[dict get $caps sense.XCVDDTRACK] 36.5 16.0] cx1 cy1 cx2 cy2
+    lassign [mim anode_sense_XCVDDTRACK {*}[dict get $caps sense.XCVDDTRACK] \
+        [expr {$xr - 0.935}] [expr {$yb + 1.8}]] cx1 cy1 cx2 cy2
     set x [expr {$cx2 - 1.16}]
     set y [expr {$cy2 - 0.3}]
     via2 $x $y
@@ -818,11 +979,13 @@ proc anode::draw {x0 y0} {
     via3 $xw $ycap h
     hwire metal4 $ycap $xw [expr {$cx1 + 0.9}] 0.4
 
-    lassign [mim anode_resetdrv_XCVEXTRACK {*}[dict get $caps resetdrv.XCVEXTRACK] 39.9 12.2] cx1 cy1 cx2 cy2
-    set x 39.3
+    set xe [lindex [get resetdrv.XMPNOVDD ring] 2]
+    lassign [mim anode_resetdrv_XCVEXTRACK {*}[dict get $caps resetdrv.XCVEXTRACK] \
+        [expr {$xe + 0.55}] [expr {$yb - 2.0}]] cx1 cy1 cx2 cy2
+    set x [expr {$xe - 0.05}]
     stack $x $yb h
     hwire metal3 $yb $x $cx1 0.33
-    set y 10.0
+    set y [expr {$t_qoff - 0.1}]
     set x [expr {$cx1 + 0.6}]
     vwire metal4 $x $y [expr {$cy1 + 0.8}] 0.4
     via3 $x $y h
@@ -834,18 +997,25 @@ proc anode::draw {x0 y0} {
     set exits [dict create]
     set y $y_anode
     dict set exits ANODE [list metal2 0 [expr {$y - 0.15}] 1.0 [expr {$y + 0.15}]]
-    hwire metal2 $yb 0 5.4 0.5
-    via1 5.4 $yb h
+    set x [expr {[lindex [get resetdrv.XMPRSTX ring] 0] + 0.27}]
+    hwire metal2 $yb 0 $x 0.5
+    via1 $x $yb h
     dict set exits VEX [list metal2 0 [expr {$yb - 0.25}] 1.0 [expr {$yb + 0.25}]]
     foreach {net x y} [list RST $x_rst $t_rst GOFF $xgoff $t_goff] {
         vwire metal3 $x $y [expr {$ytop - 0.35}] 0.3
         via2 $x [expr {$ytop - 0.35}] h
         dict set exits $net [list metal2 [expr {$x - 0.25}] [expr {$ytop - 0.7}] [expr {$x + 0.25}] $ytop]
     }
-    dict set exits DET [list metal2 5.25 $y_det 5.75 $ytop]
-    foreach x {25.3 26.2} {via1 $x $yvdd h}
-    dict set exits VDD [list metal2 25.0 $yvdd 26.5 $ytop]
-    dict set exits VSS [list metal2 [expr {$xs - 0.75}] $ywg [expr {$xs + 0.75}] $ytop]
+    set x [expr {[lindex [get sense.XMPBUFB#1 ring] 0] + 0.65}]
+    dict set exits DET [list metal2 [expr {$x - 0.25}] $y_det [expr {$x + 0.25}] $ytop]
+    # VDD leaves from the sense PMOS rail right of the weak PMOS, and VSS from the
+    # buffer NMOS rail left of the DET line.
+    set x [expr {max([strip sense.XMPVEXWEAK 1] + 0.35, $xr - 1.34)}]
+    foreach dx {0.3 1.2} {via1 [expr {$x + $dx}] $yvdd h}
+    dict set exits VDD [list metal2 $x $yvdd [expr {$x + 1.5}] $ytop]
+    set x [strip sense.XMNBUFB 0]
+    via1 $x $ybuf v h
+    dict set exits VSS [list metal2 [expr {$x - 0.13}] [expr {$ybuf - 0.16}] [expr {$x + 0.13}] $ytop]
     dict for {net exit} $exits {
         rect {*}$exit
     }

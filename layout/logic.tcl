@@ -79,22 +79,37 @@ namespace eval logic {
         XCvcon   {w 10 l 10}
     }
 
-    # FLOORPLAN (um from the lower-left corner)
-    variable width 38.1
-    variable height 18.9
-    variable vss1 0.5      ;# lower VSS rail
-    variable nedge1 3.2    ;# top of the lower NMOS row
-    variable gap1 {3.7 4.2 4.7 5.2 5.7 6.2}
-    variable pedge1 6.7    ;# bottom of the lower PMOS row
-    variable ptrack1 {8.3 8.8}
-    variable ntrack1 2.2
-    variable vdd 10.15
-    variable ptrack2 11.3
-    variable pedge2 13.0   ;# top of the upper PMOS row
-    variable gap2 {13.5 14.0 14.5}
-    variable nedge2 15.0   ;# bottom of the upper NMOS row
-    variable ntrack2 15.7
-    variable vss2 17.4
+    # ROWS
+    # The lower rows are columns 1.4 um apart, each a PMOS above an NMOS on one gate.
+    variable columns {
+        XMgoffp XMgoffn  XMgatebp XMgatebn  XMoutp XMoutn  XMoutbp2 XMoutbn2
+        XMoutbp1 XMoutbn1  XMdetbp XMdetbn  XMdetp XMdetn  XMarmsetp2 XMarmkeepn2
+        XMarmkeepp2 XMarmclrn2  XMarmsetp1 XMarmclrn1  XMarmkeepp1 XMarmkeepn1
+        XMarmedbp XMarmedbn  XMdetlp XMdetln  XMrstp3 XMrstn3  XMrstp1 XMrstn1
+        XMrstp2 XMrstn2  XMholdbp XMholdbn  XMreqbp XMreqbn  XMreqp1 XMreqn1
+        XMreqp4 XMreqn4  XMreqp2 XMreqn2  XMreqp3 XMreqn3
+    }
+    variable upper_p {XMstarve XMrampp XMcharge XMholdp XMholdp2 XMcrstbp XMprimedp2
+        XMprimedp3 XMprimedp1 XMprimedbp}
+    variable upper_n {XMrampn XMdischarge XMholdn2 XMholdn XMcrstbn XMprimedn2 XMprimedn3
+        XMprimedn1 XMprimedbn}
+
+    # FLOORPLAN
+    # Rails, row edges and tracks in um from the lower-left corner, which floorplan
+    # sets from the widest finger of each row
+    variable vss1 0.5       ;# lower VSS rail
+    variable nedge1         ;# top of the lower NMOS row
+    variable gap1           ;# tracks between the lower rows
+    variable pedge1         ;# bottom of the lower PMOS row
+    variable ptrack1        ;# tracks over the lower PMOS row
+    variable ntrack1        ;# track over the lower NMOS row
+    variable vdd            ;# VDD rail
+    variable ptrack2        ;# track over the upper PMOS row
+    variable pedge2         ;# top of the upper PMOS row
+    variable gap2           ;# tracks between the upper rows
+    variable nedge2         ;# bottom of the upper NMOS row
+    variable ntrack2        ;# track over the upper NMOS row
+    variable vss2           ;# upper VSS rail
 
     variable dev
     array set dev {}
@@ -116,6 +131,47 @@ proc logic::size {name field} {
         }
     }
     error "no size for $name"
+}
+
+proc logic::widest {devices} {
+    set most 0
+    foreach device $devices {
+        set most [expr {max($most, [size $device w])}]
+    }
+    return $most
+}
+
+# The lower NMOS keep 0.6 um from their diffusion to the rail, the other rows 0.55 um.
+# Tracks between rows are 0.5 um apart.
+proc logic::floorplan {} {
+    variable columns
+    variable upper_p
+    variable upper_n
+    variable vss1
+    variable nedge1
+    variable gap1
+    variable pedge1
+    variable ptrack1
+    variable ntrack1
+    variable vdd
+    variable ptrack2
+    variable pedge2
+    variable gap2
+    variable nedge2
+    variable ntrack2
+    variable vss2
+    set nedge1 [expr {$vss1 + 0.6 + [widest [dict values $columns]]}]
+    set ntrack1 [expr {$nedge1 - 1.0}]
+    set gap1 [lmap k {1 2 3 4 5 6} {expr {$nedge1 + 0.5 * $k}}]
+    set pedge1 [expr {$nedge1 + 3.5}]
+    set ptrack1 [list [expr {$pedge1 + 1.6}] [expr {$pedge1 + 2.1}]]
+    set vdd [expr {max($pedge1 + 0.55 + [widest [dict keys $columns]], [lindex $ptrack1 end] + 0.55)}]
+    set ptrack2 [expr {$vdd + 1.15}]
+    set pedge2 [expr {$vdd + 0.55 + [widest $upper_p]}]
+    set gap2 [lmap k {1 2 3} {expr {$pedge2 + 0.5 * $k}}]
+    set nedge2 [expr {$pedge2 + 2.0}]
+    set ntrack2 [expr {$nedge2 + 0.7}]
+    set vss2 [expr {max($nedge2 + 0.55 + [widest $upper_n], $ntrack2 + 0.55)}]
 }
 
 # Place a kit device by its diffusion edge on the gate side, which faces up or down.
@@ -249,12 +305,20 @@ proc logic::track {y args} {
     }
 }
 
-# Kit MIM capacitor with its bounding box centred on (cx, cy)
-proc logic::capacitor {name cx cy} {
+# Kit MIM capacitor with its bottom plate's lower-left corner at (x, y)
+proc logic::capacitor {name x y} {
     variable capacitors
-    set w [dict get $capacitors $name w]
-    set l [dict get $capacitors $name l]
-    return [mim logic_$name $w $l [expr {$cx - ($w + 1.86) / 2.0}] [expr {$cy - ($l + 0.4) / 2.0}]]
+    return [mim logic_$name [dict get $capacitors $name w] [dict get $capacitors $name l] $x $y]
+}
+
+# Bottom plate of the VCON capacitor, 1.25 um from the VCON riser on the left edge
+# and 0.05 um below the top edge. The generator's plate is 1.86 um wider and
+# 0.4 um taller than the capacitor.
+proc logic::vcon_plate {height} {
+    variable capacitors
+    set x [expr {0.4 + 1.25}]
+    set y [expr {$height - 0.05 - [dict get $capacitors XCvcon l] - 0.4}]
+    return [list $x $y [expr {$x + [dict get $capacitors XCvcon w] + 1.86}] [expr {$height - 0.05}]]
 }
 
 # Every table entry must be drawn with its number of fingers, and a device widened past
@@ -284,10 +348,10 @@ proc logic::check {} {
 
 # DRAWING
 
-proc logic::draw {ox oy} {
+proc logic::draw {ox oy {vdd_column ""}} {
     variable dev
-    variable width
-    variable height
+    variable columns
+    variable capacitors
     variable vss1
     variable nedge1
     variable gap1
@@ -305,22 +369,23 @@ proc logic::draw {ox oy} {
     array unset dev
     set snapping [snap]
     snap internal
+    floorplan
     lassign $gap1 L0 L1 L2 L3 L4 L5
     lassign $gap2 M0 M1 M2
     lassign $ptrack1 PA PB
+
+    # The timing capacitor's plate keeps 1.2 um above the timer via, and the VCON
+    # capacitor's as much above the GOFF and DET vias.
+    set height [expr {max($M1 + 1.45 + [dict get $capacitors XCtimer l] + 0.4 + 0.05, $vss2 + 0.5)}]
+    if {[lindex [vcon_plate $height] 1] < $L2 + 0.165 + 1.2} {
+        error "the VCON capacitor reaches down to the GOFF and DET vias"
+    }
 
     # LOWER ROW DEVICES
     # Columns 1.4 um apart, each a PMOS above an NMOS on one gate. The DET gates
     # (columns 5 to 8) sit together beside the DET exit.
     set cx 1.3
-    foreach {pmos nmos} {
-        XMgoffp XMgoffn  XMgatebp XMgatebn  XMoutp XMoutn  XMoutbp2 XMoutbn2
-        XMoutbp1 XMoutbn1  XMdetbp XMdetbn  XMdetp XMdetn  XMarmsetp2 XMarmkeepn2
-        XMarmkeepp2 XMarmclrn2  XMarmsetp1 XMarmclrn1  XMarmkeepp1 XMarmkeepn1
-        XMarmedbp XMarmedbn  XMdetlp XMdetln  XMrstp3 XMrstn3  XMrstp1 XMrstn1
-        XMrstp2 XMrstn2  XMholdbp XMholdbn  XMreqbp XMreqbn  XMreqp1 XMreqn1
-        XMreqp4 XMreqn4  XMreqp2 XMreqn2  XMreqp3 XMreqn3
-    } {
+    foreach {pmos nmos} $columns {
         mos $pmos $pmos $cx $pedge1 down
         mos $nmos $nmos $cx $nedge1 up
         set cx [expr {$cx + 1.4}]
@@ -328,24 +393,34 @@ proc logic::draw {ox oy} {
 
     # UPPER ROW DEVICES
     # The starving PMOS sits between two dummies under the VCON capacitor, with the
-    # ramp inverter beside it and the timing capacitor over the ramp and the charge pair.
-    mos dummy1 XMstarve 3.1 $pedge2 up
-    mos XMstarve XMstarve 8.28 $pedge2 up
-    mos dummy2 XMstarve 13.46 $pedge2 up
-    set ramp 16.82
-    foreach finger {1 2 3} {
-        mos XMrampp.$finger XMrampp [expr {$ramp + 1.53 * ($finger - 1)}] $pedge2 up
+    # ramp inverter beside it and the timing capacitor over the ramp and the charge
+    # pair. Single fingers stand left to right with 0.6 um between their diffusions,
+    # which reach 0.29 um past the gate on each side.
+    foreach device {XMstarve XMcharge} fingers {1 2} {
+        if {[size $device fingers] != $fingers} {
+            error "$device is wired for $fingers fingers, not [size $device fingers]"
+        }
     }
+    set edge 0.81
+    foreach {name device} {
+        dummy1 XMstarve  XMstarve XMstarve  dummy2 XMstarve
+        XMrampp.1 XMrampp  XMrampp.2 XMrampp  XMrampp.3 XMrampp  XMcharge.1 XMcharge  XMcharge.2 XMcharge
+    } {
+        set half [expr {[size $device l] / 2.0 + 0.29}]
+        mos $name $device [expr {$edge + $half}] $pedge2 up
+        set edge [expr {$edge + 2 * $half + 0.6}]
+    }
+    set ramp $dev(XMrampp.1,cx)
     mos XMrampn XMrampn [expr {$ramp - 0.075}] $nedge2 down
-    set charge 21.41
-    mos XMcharge.1 XMcharge $charge $pedge2 up
-    mos XMcharge.2 XMcharge [expr {$charge + 1.53}] $pedge2 up
-    mos XMdischarge.1 XMdischarge [expr {$charge + 0.1}] $nedge2 down
-    mos XMdischarge.2 XMdischarge [expr {$charge + 1.43}] $nedge2 down
+    set charge $dev(XMcharge.1,cx)
+    set pitch [expr {[size XMdischarge l] + 1.18}]
+    for {set k 1} {$k <= [size XMdischarge fingers]} {incr k} {
+        mos XMdischarge.$k XMdischarge [expr {$charge + 0.1 + ($k - 1) * $pitch}] $nedge2 down
+    }
 
     # The hold NOR takes four PMOS columns, timerb outside and detb inside, so that HOLD
     # is one shared strip in the middle. Its NMOS pair sits under the detb columns.
-    set nor 24.37
+    set nor [expr {$edge + [size XMholdp l] / 2.0 + 0.29}]
     mos XMholdp.1 XMholdp $nor $pedge2 up
     mos XMholdp2.1 XMholdp2 [expr {$nor + 1.4}] $pedge2 up
     mos XMholdp2.2 XMholdp2 [expr {$nor + 2.8}] $pedge2 up
@@ -364,7 +439,19 @@ proc logic::draw {ox oy} {
     check
 
     # SUPPLY RAILS, TAPS AND WELL
-    rect nwell 0.1 6.0 [expr {$width - 0.1}] 13.7
+    # The VDD riser leaves below the primed latch, where the lower rows have already
+    # ended, or under the exit that the caller asks for. The VSS rails are joined
+    # beside it at the right end.
+    set vddx [expr {$dev(XMreqp3,cx) + 3.35}]
+    if {$vdd_column ne ""} {
+        if {$vdd_column < $vddx} {
+            error "the VDD riser must stay right of [format %.2f $vddx] um, not at $vdd_column"
+        }
+        set vddx $vdd_column
+    }
+    set vssx [expr {$vddx + 1.9}]
+    set width [expr {$vssx + 1.45}]
+    rect nwell 0.1 [expr {$pedge1 - 0.7}] [expr {$width - 0.1}] [expr {$pedge2 + 0.7}]
     tap_rail p 0.3 [expr {$width - 0.3}] $vss1
     tap_rail n 0.4 [expr {$width - 0.4}] $vdd
     tap_rail p 0.3 [expr {$width - 0.3}] $vss2
@@ -430,13 +517,10 @@ proc logic::draw {ox oy} {
     rect metal2 0 [expr {$L0 - 0.13}] [expr {[head XMgatebn] + 0.16}] [expr {$L0 + 0.13}]
     via1 [strip XMoutp l] $L1 h v
     rect metal2 0 [expr {$L1 - 0.13}] [expr {[strip XMoutp l] + 0.16}] [expr {$L1 + 0.13}]
-    set goff 3.55
+    set goff [expr {$dev(XMgatebp,cx) + 0.85}]
     via1 [strip XMgoffp l] $L2 h v
     track $L2 [strip XMgoffp l] $goff
     via2 $goff $L2 h
-    vwire metal3 $goff 0.3 $L2 0.34
-    via2 $goff 0.45 h
-    rect metal2 [expr {$goff - 0.25}] 0 [expr {$goff + 0.25}] 0.8
 
     # outb
     gate {XMoutp XMoutn} $L2
@@ -451,9 +535,6 @@ proc logic::draw {ox oy} {
     track $L0 [head XMoutbn1] [head XMarmkeepn2]
     set det [head XMdetn]
     via2 $det $L0 h
-    vwire metal3 $det 0.3 $L0 0.34
-    via2 $det 0.45 h
-    rect metal2 [expr {$det - 0.25}] 0 [expr {$det + 0.25}] 0.8
 
     # armed and armedb
     gate {XMoutbp2 XMoutbn2} $L4
@@ -480,7 +561,7 @@ proc logic::draw {ox oy} {
     gate {XMarmkeepp2 XMarmclrn2} $L2
     gate {XMdetlp XMdetln} $L2
     track $L2 [strip XMdetbp r] [head XMdetln]
-    set detl 28.0
+    set detl [expr {$dev(XMreqp4,cx) + 0.1}]
     via1 [strip XMdetlp r] $L5 h v
     gate {XMreqp1 XMreqn1} $L5
     track $L5 [strip XMdetlp r] $detl
@@ -494,8 +575,10 @@ proc logic::draw {ox oy} {
     gate {XMrstp3 XMrstn3} $L3
     track $L3 [strip XMgatebp r] [head XMrstn3]
 
-    # hdetb up to the charge pair and the hold NOR, between the two capacitors
-    set hdetb 14.9
+    # hdetb up to the charge pair and the hold NOR, 1.2 um clear of the VCON
+    # capacitor's bottom plate
+    lassign [vcon_plate $height] - - hdetb
+    set hdetb [expr {$hdetb + 1.39}]
     via1 [strip XMdetp r] $L5 h v
     track $L5 [strip XMdetp r] $hdetb
     via2 $hdetb $L5 h
@@ -508,15 +591,12 @@ proc logic::draw {ox oy} {
     drop XMrstn3 r $L0
     track $L0 [strip XMrstp3 l] [strip XMrstn3 r]
     via2 $rst $L0 h
-    vwire metal3 $rst 0.3 $L0 0.34
-    via2 $rst 0.45 h
-    rect metal2 [expr {$rst - 0.25}] 0 [expr {$rst + 0.25}] 0.8
     drop XMrstp3 r $PA
     drop XMrstp2 r $PA
     track $PA [strip XMrstp3 r] [strip XMrstp2 r]
 
     # HOLD down from the hold NOR, and holdb
-    set hold 24.1
+    set hold [expr {$nor - 0.27}]
     gate {XMholdbp XMholdbn} $L4
     track $L4 $hold [head XMholdbn]
     via2 $hold $L4 h
@@ -543,21 +623,18 @@ proc logic::draw {ox oy} {
     track $ntrack1 [strip XMreqn1 r] [strip XMreqn3 r]
 
     # CRST from the top edge to both rows
-    # The riser runs beside the NOR, not over its HOLD strips, and jogs to the exit
-    # above the upper NMOS row.
-    set crst 26.9
-    set crstriser $dev(XMreqp2,cx)
+    # The riser runs beside the NOR, not over its HOLD strips.
+    set crst $dev(XMreqp2,cx)
     gate {XMreqp2 XMreqn2} $L1
-    track $L1 $crstriser [head XMreqn2]
-    via2 $crstriser $L1 h
-    vwire metal3 $crstriser $L1 $height 0.34
-    rect metal3 [expr {$crst - 0.17}] [expr {$height - 0.5}] [expr {$crstriser + 0.17}] $height
-    via2 $crstriser $M0 h
+    track $L1 $crst [head XMreqn2]
+    via2 $crst $L1 h
+    vwire metal3 $crst $L1 $height 0.34
+    via2 $crst $M0 h
     gate {XMcrstbp XMcrstbn} $M0
-    track $M0 [head XMcrstbn] $crstriser
+    track $M0 [head XMcrstbn] $crst
 
     # primed down to the request latch
-    set primed 31.9
+    set primed [expr {$dev(XMreqp3,cx) + 1.2}]
     gate {XMprimedp3 XMprimedn3} $M0
     via1 [strip XMprimedbp r] $M0 h v
     track $M0 [head XMprimedn3] $primed [strip XMprimedbp r]
@@ -572,12 +649,14 @@ proc logic::draw {ox oy} {
         stretch $pmos $side $nedge2
     }
 
-    # VCON from the left edge to the starving gate
+    # VCON from the left edge to the starving gate, and up to the capacitor's top
+    # plate in metal4
+    set yvcon [expr {$M0 + 1.0}]
     gate XMstarve $M0
     track $M0 0.2 [head XMstarve]
     via2 0.2 $M0 h
-    rect metal3 0 [expr {$M0 - 0.17}] 0.4 14.66
-    via3 0.2 14.5 h
+    rect metal3 0 [expr {$M0 - 0.17}] 0.4 [expr {$yvcon + 0.16}]
+    via3 0.2 $yvcon h
 
     # starve node
     drop XMstarve r $ptrack2
@@ -591,7 +670,7 @@ proc logic::draw {ox oy} {
     track $ptrack2 [strip XMholdp2.1 l] [strip XMholdp2.2 r]
 
     # timer, which climbs to the capacitor's top plate in metal4
-    set timer 19.5
+    set timer [expr {$dev(XMrampp.3,cx) - 0.38}]
     gate {XMrampn XMrampp.1 XMrampp.2 XMrampp.3} $M1
     via1 [strip XMcharge.1 r] $M1 h v
     track $M1 $timer [strip XMcharge.1 r]
@@ -636,54 +715,54 @@ proc logic::draw {ox oy} {
     # CAPACITORS
     # Other metal3 must stay 1.2 um from a bottom plate and 1.34 um from capm, and
     # no via2 may sit under capm, so each bottom plate is tied down beside its capm
-    # and each top plate leaves in metal4.
-    capacitor XCvcon 7.58 13.65
-    rect metal4 0.035 14.3 2.3 14.7
-    foreach xv {12.3 12.9} {
+    # and each top plate leaves in metal4. The generator draws capm 0.2 um in from
+    # the plate's left edge and 0.3 um up from its lower edge, and the plate's
+    # contact strip on the right.
+    lassign [capacitor XCvcon {*}[lrange [vcon_plate $height] 0 1]] x1 - x2
+    foreach xv [list [expr {$x2 - 1.21}] [expr {$x2 - 0.61}]] {
         via1 $xv $vdd h v
         via2 $xv $vdd h
     }
-    capacitor XCtimer 18.93 17.15
-    rect metal4 [expr {$timer - 0.5}] [expr {$M1 - 0.165}] [expr {$timer + 0.165}] 16.4
-    foreach xv {20.2 20.8} {
-        via1 $xv $vss2 h v
-        via2 $xv $vss2 h
+    rect metal4 0.035 [expr {$yvcon - 0.2}] [expr {$x1 + 0.65}] [expr {$yvcon + 0.2}]
+    lassign [dict get $capacitors XCtimer] - w - l
+    set capm [list [expr {$timer + 0.2 - $w}] [expr {$M1 + 1.75}] [expr {$timer + 0.2}] [expr {$M1 + 1.75 + $l}]]
+    capacitor XCtimer [expr {[lindex $capm 0] - 0.2}] [expr {[lindex $capm 1] - 0.3}]
+    rect metal4 [expr {$timer - 0.5}] [expr {$M1 - 0.165}] [expr {$timer + 0.165}] [expr {[lindex $capm 1] + 0.65}]
+    foreach dx {0.5 1.1} {
+        via1 [expr {[lindex $capm 2] + $dx}] $vss2 h v
+        via2 [expr {[lindex $capm 2] + $dx}] $vss2 h
     }
 
-    # SUPPLY EXITS
-    # VSS rails are joined at the right end. VDD leaves below the primed latch, where
-    # the lower rows have already ended.
-    set vssx 36.65
+    # SUPPLY RISERS
     rect metal2 $vssx [expr {$vss1 - 0.24}] [expr {$vssx + 1.0}] [expr {$vss2 + 0.24}]
     rect via1 [expr {$vssx + 0.1}] [expr {$vss1 - 0.13}] [expr {$vssx + 0.9}] [expr {$vss1 + 0.13}]
     rect via1 [expr {$vssx + 0.1}] [expr {$vss2 - 0.13}] [expr {$vssx + 0.9}] [expr {$vss2 + 0.13}]
-    rect metal2 0.3 0 1.8 0.8
-    rect via1 0.4 [expr {$vss1 - 0.13}] 1.7 [expr {$vss1 + 0.13}]
-    set vddx 34.05
     rect metal2 $vddx 0 [expr {$vddx + 1.5}] [expr {$vdd + 0.24}]
     rect via1 [expr {$vddx + 0.1}] [expr {$vdd - 0.13}] [expr {$vddx + 1.4}] [expr {$vdd + 0.13}]
 
     # NET LABELS
     foreach {text layer xl yl} [list \
-        DET metal2 $det 0.4  RST metal2 $rst 0.4  GOFF metal2 $goff 0.4 \
-        VSS metal2 1.05 0.4  VDD metal2 [expr {$vddx + 0.75}] 0.4 \
-        OUT metal2 0.2 $L1  GATE metal2 0.2 $L0  VCON metal3 0.2 14.0 \
+        DET metal2 $det $L0  RST metal2 $rst $L0  GOFF metal2 $goff $L2 \
+        OUT metal2 0.2 $L1  GATE metal2 0.2 $L0  VCON metal3 0.2 $yvcon \
         CRST metal3 $crst [expr {$height - 0.2}]  HOLD metal2 $hold $L4 \
-        armed metal2 9.5 $L4  req metal2 26.5 $L0  primed metal2 [expr {$primed + 1.0}] $M0  timer metal2 21.0 $M1] {
+        armed metal2 [expr {[head XMoutbn2] + 3.35}] $L4  req metal2 [strip XMreqbp r] $L0 \
+        primed metal2 [expr {$primed + 1.0}] $M0  timer metal2 [strip XMcharge.1 r] $M1] {
         label_at $text $layer $xl $yl
     }
     snap $snapping
 
     # EXITS
+    # DET, RST and GOFF leave downwards on metal3 from their via2 pads, the supplies
+    # from the lower VSS rail and the foot of the VDD riser.
     set exits [dict create bbox [list 0 0 $width $height]]
-    foreach {net xe} [list DET $det RST $rst GOFF $goff] {
-        dict set exits $net [list metal2 [expr {$xe - 0.25}] 0 [expr {$xe + 0.25}] 0.8]
+    foreach {net xe ye} [list DET $det $L0 RST $rst $L0 GOFF $goff $L2] {
+        dict set exits $net [list metal3 [expr {$xe - 0.17}] [expr {$ye - 0.17}] [expr {$xe + 0.17}] [expr {$ye + 0.17}]]
     }
-    dict set exits VSS {metal2 0.3 0 1.8 0.8}
+    dict set exits VSS [list metal1 0.3 [expr {$vss1 - 0.24}] [expr {$width - 0.3}] [expr {$vss1 + 0.24}]]
     dict set exits VDD [list metal2 $vddx 0 [expr {$vddx + 1.5}] 0.8]
     dict set exits OUT [list metal2 0 [expr {$L1 - 0.13}] 0.5 [expr {$L1 + 0.13}]]
     dict set exits GATE [list metal2 0 [expr {$L0 - 0.13}] 0.5 [expr {$L0 + 0.13}]]
-    dict set exits VCON [list metal3 0 [expr {$M0 - 0.17}] 0.4 14.66]
+    dict set exits VCON [list metal3 0 [expr {$M0 - 0.17}] 0.4 [expr {$yvcon + 0.16}]]
     dict set exits CRST [list metal3 [expr {$crst - 0.17}] [expr {$height - 0.5}] [expr {$crst + 0.17}] $height]
     dict for {net shape} $exits {
         if {$net eq "bbox"} {
