@@ -907,7 +907,8 @@ proc anode::draw {x0 y0} {
     # detector gates, the tracking capacitor and the sense PMOS rail
     set xl 0.45
     set yl [expr {$ythin - 0.6}]
-    lassign [gate_via_at pquench.XMLOAD 2.0 h] x y
+    lassign [drawn_size pquench.XMLOAD] - - l
+    lassign [gate_via pquench.XMLOAD [expr {0.585 - $l / 2.0}] h] x y
     via2 $xl $y h
     hwire metal2 $y $xl $x
     vwire metal3 $xl $y $yl 0.4

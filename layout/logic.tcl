@@ -743,7 +743,7 @@ proc logic::draw {ox oy {vdd_column ""}} {
     # NET LABELS
     foreach {text layer xl yl} [list \
         DET metal2 $det $L0  RST metal2 $rst $L0  GOFF metal2 $goff $L2 \
-        OUT metal2 0.2 $L1  GATE metal2 0.2 $L0  VCON metal3 0.2 $yvcon \
+        OUT metal2 0.2 $L1  GATE metal2 0.2 $L0  VCON metal3 0.2 [expr {$M0 + 0.5}] \
         CRST metal3 $crst [expr {$height - 0.2}]  HOLD metal2 $hold $L4 \
         armed metal2 [expr {[head XMoutbn2] + 3.35}] $L4  req metal2 [strip XMreqbp r] $L0 \
         primed metal2 [expr {$primed + 1.0}] $M0  timer metal2 [strip XMcharge.1 r] $M1] {
@@ -762,7 +762,7 @@ proc logic::draw {ox oy {vdd_column ""}} {
     dict set exits VDD [list metal2 $vddx 0 [expr {$vddx + 1.5}] 0.8]
     dict set exits OUT [list metal2 0 [expr {$L1 - 0.13}] 0.5 [expr {$L1 + 0.13}]]
     dict set exits GATE [list metal2 0 [expr {$L0 - 0.13}] 0.5 [expr {$L0 + 0.13}]]
-    dict set exits VCON [list metal3 0 [expr {$M0 - 0.17}] 0.4 [expr {$yvcon + 0.16}]]
+    dict set exits VCON [list metal3 0 [expr {$M0 - 0.17}] 0.4 [expr {$yvcon - 0.2}]]
     dict set exits CRST [list metal3 [expr {$crst - 0.17}] [expr {$height - 0.5}] [expr {$crst + 0.17}] $height]
     dict for {net shape} $exits {
         if {$net eq "bbox"} {

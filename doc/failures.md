@@ -90,3 +90,18 @@ With the starving gate on VSS, the model bench at every corner exited on its own
 
 ## Model bench too slow for CI
 The first model bench ran nine pixels for 3 us in one deck, about 6 minutes a corner, and the hold-off fault reruns it at every corner in turn. The 0.8 V and 1.0 V pixels now run for 3 us in a deck of their own, beside the other seven, whose deck stops at 500 ns, which brought the bench to about 2 minutes a corner.
+
+## Resized shifter broke the anode side's risers
+A layout trial with the RST shifter's pull-ups at 8 um in four fingers and its NMOS at 18 um in six (drawn in a scratch copy, with its schematic to match) grew the shifter PMOS 1.58 um more than the NMOS below them. Risers placed for the old rows then missed their lines or crossed others: LVS found QG open and RST joined to ANODE, and DRC found the quench PMOS riser closer to the novex riser than the 0.14 um metal2 spacing. The NMOS and PMOS rows are now placed in columns, each PMOS group at a set offset from its NMOS group (the inverter PMOS drain over its NMOS drain, the sense PMOS's QG drain over the gate-OFF NMOS drain), and the row that has grown less takes a gap.
+
+## Detector PMOS ring within 0.76 um of the release NMOS tap
+In the same trial the detector PMOS at 18 um (3 um fingers) hung 0.73 um above the release NMOS's guard ring tap, short of the 0.76 um that diff/tap.20 asks between a thick-oxide diffusion in a well and a p-tap. The sense PMOS row now rises until every ring over the release NMOS is 1.1 um above that NMOS's ring.
+
+## RST joined to DETR over the release NMOS
+With the shifter inverter's PMOS at 4 um in two fingers, the RST riser moved onto the release NMOS's DETR riser and LVS joined the two nets. The DETR riser now leaves from the release NMOS drain furthest from the RST riser. The same trial put the novex riser's via 0.07 um from the rstxb riser, and a trial with the shifter PMOS 1.6 um longer put the detq riser's via 0.13 um from a detector PMOS drain via, so both now step aside on metal3 where they would come that close.
+
+## Contact cuts too close on the shared VSS rail
+When the NMOS row moved against the long NMOS below it, the contact strips of the two rows' rings on their shared VSS rail came within 0.2 um of each other, and Magic's cuts in them broke mcon.2. Strips that overlap or nearly meet are now merged before they are drawn.
+
+## VDD shorted to VSS in the old channel
+With the NMOS row 3.1 um longer, the anode side's VSS exit, which followed the gate-OFF NMOS, moved over the logic side's VDD riser in the channel and LVS found VDD shorted to VSS. VSS now crosses from the buffer NMOS rail at the left edge straight into the logic side's lower VSS rail, and the logic side's VDD riser is drawn under the anode side's VDD exit.
