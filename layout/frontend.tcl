@@ -3,11 +3,11 @@ namespace eval frontend {
     variable here [file dirname [file normalize [info script]]]
 
     # JOIN BETWEEN THE REGIONS
-    # The logic side sits just above the anode side. DET, RST and GOFF cross on
-    # metal3 lines over the logic side's VSS rail, each on its own level, VSS rises
-    # straight into that rail and VDD into the logic side's VDD riser.
+    # The logic side stands on the anode side's top edge, which keeps 0.2 um above
+    # everything drawn on the anode side. DET, RST and GOFF cross on metal3 lines
+    # over the logic side's VSS rail, each on its own level, VSS rises straight into
+    # that rail and VDD into the logic side's VDD riser.
     variable crossing {DET RST GOFF}
-    variable region_space 0.3
     variable level_pitch 0.65
 }
 
@@ -63,7 +63,6 @@ proc frontend::levels {spans risers} {
 
 proc frontend::draw {} {
     variable crossing
-    variable region_space
     variable level_pitch
 
     drc off
@@ -76,12 +75,9 @@ proc frontend::draw {} {
     # The logic side's VDD riser lines up with the anode side's VDD exit.
     set anode [anode::draw 0 0]
     set anode_top [lindex [dict get $anode bbox] 3]
-    set logic_bottom [expr {$anode_top + $region_space}]
-    set logic [logic::draw 0 $logic_bottom [lindex [dict get $anode VDD] 1]]
+    set logic [logic::draw 0 $anode_top [lindex [dict get $anode VDD] 1]]
 
     # SUPPLIES
-    lassign [dict get $anode VDD] - x1 - x2
-    rect metal2 $x1 $anode_top $x2 $logic_bottom
     lassign [dict get $anode VSS] - x1 - x2
     lassign [dict get $logic VSS] - - y1 - y2
     set y [expr {($y1 + $y2) / 2.0}]
