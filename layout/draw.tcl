@@ -1,5 +1,5 @@
 namespace eval draw {
-    namespace export grid um at rect grow hwire vwire pad via1 via2 via3 stack via2_row mcon \
+    namespace export grid um at rect grow hwire vwire pad via1 via2 via3 stack mcon \
         label_at tap_rail mim selected_box nearest moved
     variable origin {0 0}       ;# region corner in the edit cell
     variable extent {}          ;# everything drawn since enter, in region coordinates
@@ -137,15 +137,6 @@ proc draw::stack {x y {along v}} {
     via2 $x $y $along
 }
 
-# Via2 cuts 0.5 um apart across a wide wire
-proc draw::via2_row {xc y width} {
-    set count [expr {max(1, int(($width - 0.1) / 0.5))}]
-    set start [expr {$xc - ($count - 1) * 0.25}]
-    for {set k 0} {$k < $count} {incr k} {
-        via2 [expr {$start + $k * 0.5}] $y h
-    }
-}
-
 # SUPPLY RAILS
 # Tap, li and metal1 of a rail on ptap (kind p) or ntap (kind n)
 proc draw::tap_rail {kind x1 x2 y} {
@@ -175,7 +166,7 @@ proc draw::selected_box {} {
 }
 
 # MIM capacitor of w by l um with its lower-left corner at (x, y), flattened into
-# the edit cell; returns its bounding box, which is the bottom plate
+# the edit cell. Returns its bounding box, which is the bottom plate.
 proc draw::mim {instance w l x y} {
     at $x $y
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $instance w $w l $l
