@@ -297,11 +297,6 @@ proc anode::reach {names} {
     return $most
 }
 
-# Up to the next point of the 5 nm grid
-proc anode::ceiling {value} {
-    return [expr {ceil($value * 200.0 - 1e-6) / 200.0}]
-}
-
 # WIRES AND VIAS
 
 # Source strip down or up to the rail on the ring side away from the gate contacts

@@ -1,5 +1,5 @@
 namespace eval draw {
-    namespace export grid um at rect grow hwire vwire pad via1 via2 via3 stack mcon \
+    namespace export grid ceiling um at rect grow hwire vwire pad via1 via2 via3 stack mcon \
         label_at tap_rail mim selected_box nearest moved
     variable origin {0 0}       ;# region corner in the edit cell
     variable extent {}          ;# everything drawn since enter, in region coordinates
@@ -35,6 +35,11 @@ proc draw::moved {x1 y1 x2 y2} {
 # Nearest point of the 5 nm grid
 proc draw::grid {value} {
     return [expr {round($value * 200.0 + 1e-6) / 200.0}]
+}
+
+# Up to the next point of the 5 nm grid
+proc draw::ceiling {value} {
+    return [expr {ceil($value * 200.0 - 1e-6) / 200.0}]
 }
 
 proc draw::um {value} {
