@@ -4,9 +4,9 @@ namespace eval logic {
 
     # DEVICE SIZES
     # Schematic name, model, total W and L in um, and the fingers drawn for it. The
-    # dummies at both ends of XMstarve are drawn with its model and size. A finger can
-    # be at most 2.9 um wide in the lower PMOS row, 2.1 in the lower NMOS row, 2.3 in
-    # the upper PMOS row and 1.85 in the upper NMOS row.
+    # dummies at both ends of XMstarve are drawn with its model and size. Each row is
+    # as tall as its widest finger needs. XMstarve is wired as one finger and XMcharge
+    # as two.
     variable holdoff {
         XMdetp       pfet_01v8      2     0.15  1
         XMdetn       nfet_01v8      1     0.15  1
