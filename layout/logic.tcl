@@ -1,10 +1,12 @@
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 namespace eval logic {
 
     # DEVICE SIZES
     # Schematic name, model, total W and L in um, and the fingers drawn for it. The
-    # dummies at both ends of XMstarve are drawn with its model and size. A finger can
-    # be at most 2.9 um wide in the lower PMOS row, 2.1 in the lower NMOS row, 2.3 in
-    # the upper PMOS row and 1.85 in the upper NMOS row.
+    # dummies at both ends of XMstarve are drawn with its model and size. Each row is
+    # as tall as its widest finger needs. XMstarve is wired as one finger and XMcharge
+    # as two.
     variable holdoff {
         XMdetp       pfet_01v8      2     0.15  1
         XMdetn       nfet_01v8      1     0.15  1
@@ -77,51 +79,44 @@ namespace eval logic {
         XCvcon   {w 10 l 10}
     }
 
-    # FLOORPLAN (um from the lower-left corner)
-    variable width 38.1
-    variable height 18.9
-    variable vss1 0.5      ;# lower VSS rail
-    variable nedge1 3.2    ;# top of the lower NMOS row
-    variable gap1 {3.7 4.2 4.7 5.2 5.7 6.2}
-    variable pedge1 6.7    ;# bottom of the lower PMOS row
-    variable ptrack1 {8.3 8.8}
-    variable ntrack1 2.2
-    variable vdd 10.15
-    variable ptrack2 11.3
-    variable pedge2 13.0   ;# top of the upper PMOS row
-    variable gap2 {13.5 14.0 14.5}
-    variable nedge2 15.0   ;# bottom of the upper NMOS row
-    variable ntrack2 15.7
-    variable vss2 17.4
+    # ROWS
+    # The lower rows are columns 1.4 um apart, each a PMOS above an NMOS on one gate.
+    variable columns {
+        XMgoffp XMgoffn  XMgatebp XMgatebn  XMoutp XMoutn  XMoutbp2 XMoutbn2
+        XMoutbp1 XMoutbn1  XMdetbp XMdetbn  XMdetp XMdetn  XMarmsetp2 XMarmkeepn2
+        XMarmkeepp2 XMarmclrn2  XMarmsetp1 XMarmclrn1  XMarmkeepp1 XMarmkeepn1
+        XMarmedbp XMarmedbn  XMdetlp XMdetln  XMrstp3 XMrstn3  XMrstp1 XMrstn1
+        XMrstp2 XMrstn2  XMholdbp XMholdbn  XMreqbp XMreqbn  XMreqp1 XMreqn1
+        XMreqp4 XMreqn4  XMreqp2 XMreqn2  XMreqp3 XMreqn3
+    }
+    variable upper_p {XMstarve XMrampp XMcharge XMholdp XMholdp2 XMcrstbp XMprimedp2
+        XMprimedp3 XMprimedp1 XMprimedbp}
+    variable upper_n {XMrampn XMdischarge XMholdn2 XMholdn XMcrstbn XMprimedn2 XMprimedn3
+        XMprimedn1 XMprimedbn}
 
-    variable x0 0.0
-    variable y0 0.0
+    # FLOORPLAN
+    # Rails, row edges and tracks in um from the lower-left corner, which floorplan
+    # sets from the widest finger of each row
+    variable vss1 0.5       ;# lower VSS rail
+    variable nedge1         ;# top of the lower NMOS row
+    variable gap1           ;# tracks between the lower rows
+    variable pedge1         ;# bottom of the lower PMOS row
+    variable ptrack1        ;# tracks over the lower PMOS row
+    variable ntrack1        ;# track over the lower NMOS row
+    variable vdd            ;# VDD rail
+    variable ptrack2        ;# track over the upper PMOS row
+    variable pedge2         ;# top of the upper PMOS row
+    variable gap2           ;# tracks between the upper rows
+    variable nedge2         ;# bottom of the upper NMOS row
+    variable ntrack2        ;# track over the upper NMOS row
+    variable vss2           ;# upper VSS rail
+
     variable dev
     array set dev {}
+    namespace import ::draw::*
 }
 
 # PRIMITIVES
-
-proc logic::um {value} {
-    return [format "%.3fum" [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc logic::rect {layer x1 y1 x2 y2} {
-    variable x0
-    variable y0
-    if {$x1 > $x2} {lassign [list $x2 $x1] x1 x2}
-    if {$y1 > $y2} {lassign [list $y2 $y1] y1 y2}
-    box [um [expr {$x0 + $x1}]] [um [expr {$y0 + $y1}]] [um [expr {$x0 + $x2}]] [um [expr {$y0 + $y2}]]
-    paint $layer
-}
-
-proc logic::label {text layer x y} {
-    variable x0
-    variable y0
-    box [um [expr {$x0 + $x - 0.05}]] [um [expr {$y0 + $y - 0.05}]] \
-        [um [expr {$x0 + $x + 0.05}]] [um [expr {$y0 + $y + 0.05}]]
-    magic::label $text FreeSans 0.1um 0 0 0 c $layer
-}
 
 proc logic::size {name field} {
     variable holdoff
@@ -138,13 +133,53 @@ proc logic::size {name field} {
     error "no size for $name"
 }
 
+proc logic::widest {devices} {
+    set most 0
+    foreach device $devices {
+        set most [expr {max($most, [size $device w])}]
+    }
+    return $most
+}
+
+# The lower NMOS keep 0.6 um from their diffusion to the rail, the other rows 0.55 um.
+# Tracks between rows are 0.5 um apart.
+proc logic::floorplan {} {
+    variable columns
+    variable upper_p
+    variable upper_n
+    variable vss1
+    variable nedge1
+    variable gap1
+    variable pedge1
+    variable ptrack1
+    variable ntrack1
+    variable vdd
+    variable ptrack2
+    variable pedge2
+    variable gap2
+    variable nedge2
+    variable ntrack2
+    variable vss2
+    set nedge1 [expr {$vss1 + 0.6 + [widest [dict values $columns]]}]
+    set ntrack1 [expr {$nedge1 - 1.0}]
+    set gap1 [lmap k {1 2 3 4 5 6} {expr {$nedge1 + 0.5 * $k}}]
+    set pedge1 [expr {$nedge1 + 3.5}]
+    set ptrack1 [list [expr {$pedge1 + 1.6}] [expr {$pedge1 + 2.1}]]
+    set vdd [expr {max($pedge1 + 0.55 + [widest [dict keys $columns]], [lindex $ptrack1 end] + 0.55)}]
+    set ptrack2 [expr {$vdd + 1.15}]
+    set pedge2 [expr {$vdd + 0.55 + [widest $upper_p]}]
+    set gap2 [lmap k {1 2 3} {expr {$pedge2 + 0.5 * $k}}]
+    set nedge2 [expr {$pedge2 + 2.0}]
+    set ntrack2 [expr {$nedge2 + 0.7}]
+    set vss2 [expr {max($nedge2 + 0.55 + [widest $upper_n], $ntrack2 + 0.55)}]
+}
+
 # Place a kit device by its diffusion edge on the gate side, which faces up or down.
 # Only that side gets a gate contact, and the generator then shifts the channel off
 # the cell origin by 0.155 um (NMOS) or 0.18 um (PMOS) away from the contact.
 proc logic::mos {name device cx edge side} {
-    variable x0
-    variable y0
     variable dev
+    lassign $draw::origin x0 y0
     set model [size $device model]
     set w [size $device w]
     set l [size $device l]
@@ -197,7 +232,7 @@ proc logic::strip {name side} {
     return $dev($name,x[string index $side 0])
 }
 
-proc logic::pad {name} {
+proc logic::head {name} {
     variable dev
     return $dev($name,pad)
 }
@@ -224,34 +259,10 @@ proc logic::bridge {a b} {
     rect metal1 $xa [expr {$y - 0.13}] $xb [expr {$y + 0.13}]
 }
 
-proc logic::mcon {x y} {
-    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
-    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-proc logic::via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.17}] [expr {$x + 0.13}] [expr {$y + 0.17}]
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc logic::via2 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc logic::via3 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
 # via1 on a source or drain strip, stretching the strip to reach it
 proc logic::drop {name side y} {
     stretch $name $side $y
-    via1 [strip $name $side] $y
+    via1 [strip $name $side] $y h v
 }
 
 # li strap from the gate head of each device to track y, then a jog to the via, by
@@ -272,12 +283,12 @@ proc logic::gate {names y {xv ""}} {
         }
         lappend lefts $left
     }
-    if {$xv eq ""} {set xv [pad [lindex $names end]]}
+    if {$xv eq ""} {set xv [head [lindex $names end]]}
     set from [tcl::mathfunc::min $xv {*}$lefts]
     set to [tcl::mathfunc::max $xv {*}$lefts]
     rect locali $from [expr {$y - 0.085}] [expr {$to + 0.17}] [expr {$y + 0.085}]
     mcon $xv $y
-    via1 $xv $y
+    via1 $xv $y h v
 }
 
 # A metal2 track spans the x positions given, which must include every pair of vias
@@ -294,45 +305,20 @@ proc logic::track {y args} {
     }
 }
 
-proc logic::riser {x ya yb} {
-    rect metal3 [expr {$x - 0.17}] $ya [expr {$x + 0.17}] $yb
-}
-
-# tap diffusion, li and metal1 of a supply rail
-proc logic::rail {kind x1 x2 y} {
-    if {$kind eq "n"} {
-        set diff nsd
-        set contact nsc
-    } else {
-        set diff psd
-        set contact psc
-    }
-    rect $diff $x1 [expr {$y - 0.235}] $x2 [expr {$y + 0.235}]
-    rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
-    rect metal1 $x1 [expr {$y - 0.24}] $x2 [expr {$y + 0.24}]
-    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-}
-
-# kit MIM capacitor centred on (cx, cy)
-proc logic::mim {name cx cy} {
-    variable x0
-    variable y0
+# Kit MIM capacitor with its bottom plate's lower-left corner at (x, y)
+proc logic::capacitor {name x y} {
     variable capacitors
-    set w [dict get $capacitors $name w]
-    set l [dict get $capacitors $name l]
-    box 0um 0um 0um 0um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 logic_$name w $w l $l
-    set def [instance list celldef logic_$name]
-    select cell logic_$name
-    delete
-    getcell $def child 0 0 parent [um [expr {$x0 + $cx}]] [um [expr {$y0 + $cy}]]
-    identify logic_$name
-    select clear
+    return [mim logic_$name [dict get $capacitors $name w] [dict get $capacitors $name l] $x $y]
 }
 
-proc logic::shift {value offset} {
-    return [expr {round(($value + $offset) * 1000.0) / 1000.0}]
+# Bottom plate of the VCON capacitor, 1.25 um from the VCON riser on the left edge
+# and 0.05 um below the top edge. The generator's plate is 1.86 um wider and
+# 0.4 um taller than the capacitor.
+proc logic::vcon_plate {height} {
+    variable capacitors
+    set x [expr {0.4 + 1.25}]
+    set y [expr {$height - 0.05 - [dict get $capacitors XCvcon l] - 0.4}]
+    return [list $x $y [expr {$x + [dict get $capacitors XCvcon w] + 1.86}] [expr {$height - 0.05}]]
 }
 
 # Every table entry must be drawn with its number of fingers, and a device widened past
@@ -362,12 +348,10 @@ proc logic::check {} {
 
 # DRAWING
 
-proc logic::draw {ox oy} {
-    variable x0
-    variable y0
+proc logic::draw {ox oy {vdd_column ""}} {
     variable dev
-    variable width
-    variable height
+    variable columns
+    variable capacitors
     variable vss1
     variable nedge1
     variable gap1
@@ -381,27 +365,27 @@ proc logic::draw {ox oy} {
     variable nedge2
     variable ntrack2
     variable vss2
-    set x0 $ox
-    set y0 $oy
+    draw::enter $ox $oy
     array unset dev
     set snapping [snap]
     snap internal
+    floorplan
     lassign $gap1 L0 L1 L2 L3 L4 L5
     lassign $gap2 M0 M1 M2
     lassign $ptrack1 PA PB
+
+    # The timing capacitor's plate keeps 1.2 um above the timer via, and the VCON
+    # capacitor's as much above the GOFF and DET vias.
+    set height [expr {max($M1 + 1.45 + [dict get $capacitors XCtimer l] + 0.4 + 0.05, $vss2 + 0.5)}]
+    if {[lindex [vcon_plate $height] 1] < $L2 + 0.165 + 1.2} {
+        error "the VCON capacitor reaches down to the GOFF and DET vias"
+    }
 
     # LOWER ROW DEVICES
     # Columns 1.4 um apart, each a PMOS above an NMOS on one gate. The DET gates
     # (columns 5 to 8) sit together beside the DET exit.
     set cx 1.3
-    foreach {pmos nmos} {
-        XMgoffp XMgoffn  XMgatebp XMgatebn  XMoutp XMoutn  XMoutbp2 XMoutbn2
-        XMoutbp1 XMoutbn1  XMdetbp XMdetbn  XMdetp XMdetn  XMarmsetp2 XMarmkeepn2
-        XMarmkeepp2 XMarmclrn2  XMarmsetp1 XMarmclrn1  XMarmkeepp1 XMarmkeepn1
-        XMarmedbp XMarmedbn  XMdetlp XMdetln  XMrstp3 XMrstn3  XMrstp1 XMrstn1
-        XMrstp2 XMrstn2  XMholdbp XMholdbn  XMreqbp XMreqbn  XMreqp1 XMreqn1
-        XMreqp4 XMreqn4  XMreqp2 XMreqn2  XMreqp3 XMreqn3
-    } {
+    foreach {pmos nmos} $columns {
         mos $pmos $pmos $cx $pedge1 down
         mos $nmos $nmos $cx $nedge1 up
         set cx [expr {$cx + 1.4}]
@@ -409,24 +393,34 @@ proc logic::draw {ox oy} {
 
     # UPPER ROW DEVICES
     # The starving PMOS sits between two dummies under the VCON capacitor, with the
-    # ramp inverter beside it and the timing capacitor over the ramp and the charge pair.
-    mos dummy1 XMstarve 3.1 $pedge2 up
-    mos XMstarve XMstarve 8.28 $pedge2 up
-    mos dummy2 XMstarve 13.46 $pedge2 up
-    set ramp 16.82
-    foreach finger {1 2 3} {
-        mos XMrampp.$finger XMrampp [expr {$ramp + 1.53 * ($finger - 1)}] $pedge2 up
+    # ramp inverter beside it and the timing capacitor over the ramp and the charge
+    # pair. Single fingers stand left to right with 0.6 um between their diffusions,
+    # which reach 0.29 um past the gate on each side.
+    foreach device {XMstarve XMcharge} fingers {1 2} {
+        if {[size $device fingers] != $fingers} {
+            error "$device is wired for $fingers fingers, not [size $device fingers]"
+        }
     }
+    set edge 0.81
+    foreach {name device} {
+        dummy1 XMstarve  XMstarve XMstarve  dummy2 XMstarve
+        XMrampp.1 XMrampp  XMrampp.2 XMrampp  XMrampp.3 XMrampp  XMcharge.1 XMcharge  XMcharge.2 XMcharge
+    } {
+        set half [expr {[size $device l] / 2.0 + 0.29}]
+        mos $name $device [expr {$edge + $half}] $pedge2 up
+        set edge [expr {$edge + 2 * $half + 0.6}]
+    }
+    set ramp $dev(XMrampp.1,cx)
     mos XMrampn XMrampn [expr {$ramp - 0.075}] $nedge2 down
-    set charge 21.41
-    mos XMcharge.1 XMcharge $charge $pedge2 up
-    mos XMcharge.2 XMcharge [expr {$charge + 1.53}] $pedge2 up
-    mos XMdischarge.1 XMdischarge [expr {$charge + 0.1}] $nedge2 down
-    mos XMdischarge.2 XMdischarge [expr {$charge + 1.43}] $nedge2 down
+    set charge $dev(XMcharge.1,cx)
+    set pitch [expr {[size XMdischarge l] + 1.18}]
+    for {set k 1} {$k <= [size XMdischarge fingers]} {incr k} {
+        mos XMdischarge.$k XMdischarge [expr {$charge + 0.1 + ($k - 1) * $pitch}] $nedge2 down
+    }
 
     # The hold NOR takes four PMOS columns, timerb outside and detb inside, so that HOLD
     # is one shared strip in the middle. Its NMOS pair sits under the detb columns.
-    set nor 24.37
+    set nor [expr {$edge + [size XMholdp l] / 2.0 + 0.29}]
     mos XMholdp.1 XMholdp $nor $pedge2 up
     mos XMholdp2.1 XMholdp2 [expr {$nor + 1.4}] $pedge2 up
     mos XMholdp2.2 XMholdp2 [expr {$nor + 2.8}] $pedge2 up
@@ -445,10 +439,22 @@ proc logic::draw {ox oy} {
     check
 
     # SUPPLY RAILS, TAPS AND WELL
-    rect nwell 0.1 6.0 [expr {$width - 0.1}] 13.7
-    rail p 0.3 [expr {$width - 0.3}] $vss1
-    rail n 0.4 [expr {$width - 0.4}] $vdd
-    rail p 0.3 [expr {$width - 0.3}] $vss2
+    # The VDD riser leaves below the primed latch, where the lower rows have already
+    # ended, or under the exit that the caller asks for. The VSS rails are joined
+    # beside it at the right end.
+    set vddx [expr {$dev(XMreqp3,cx) + 3.35}]
+    if {$vdd_column ne ""} {
+        if {$vdd_column < $vddx} {
+            error "the VDD riser must stay right of [format %.2f $vddx] um, not at $vdd_column"
+        }
+        set vddx $vdd_column
+    }
+    set vssx [expr {$vddx + 1.9}]
+    set width [expr {$vssx + 1.45}]
+    rect nwell 0.1 [expr {$pedge1 - 0.7}] [expr {$width - 0.1}] [expr {$pedge2 + 0.7}]
+    tap_rail p 0.3 [expr {$width - 0.3}] $vss1
+    tap_rail n 0.4 [expr {$width - 0.4}] $vdd
+    tap_rail p 0.3 [expr {$width - 0.3}] $vss2
 
     foreach {name side} {
         XMgoffp r  XMgatebp l  XMoutp r  XMoutbp2 l  XMoutbp1 r  XMdetp l  XMdetbp l
@@ -508,42 +514,36 @@ proc logic::draw {ox oy} {
     # GATE, OUT and GOFF
     gate {XMgoffp XMgoffn} $L0
     gate {XMgatebp XMgatebn} $L0
-    rect metal2 0 [expr {$L0 - 0.13}] [expr {[pad XMgatebn] + 0.16}] [expr {$L0 + 0.13}]
-    via1 [strip XMoutp l] $L1
+    rect metal2 0 [expr {$L0 - 0.13}] [expr {[head XMgatebn] + 0.16}] [expr {$L0 + 0.13}]
+    via1 [strip XMoutp l] $L1 h v
     rect metal2 0 [expr {$L1 - 0.13}] [expr {[strip XMoutp l] + 0.16}] [expr {$L1 + 0.13}]
-    set goff 3.55
-    via1 [strip XMgoffp l] $L2
+    set goff [expr {$dev(XMgatebp,cx) + 0.85}]
+    via1 [strip XMgoffp l] $L2 h v
     track $L2 [strip XMgoffp l] $goff
-    via2 $goff $L2
-    riser $goff 0.3 $L2
-    via2 $goff 0.45
-    rect metal2 [expr {$goff - 0.25}] 0 [expr {$goff + 0.25}] 0.8
+    via2 $goff $L2 h
 
     # outb
     gate {XMoutp XMoutn} $L2
     drop XMoutbp2 r $L2
     drop XMoutbn1 r $L2
-    track $L2 [pad XMoutn] [strip XMoutbn1 r]
+    track $L2 [head XMoutn] [strip XMoutbn1 r]
 
     # DET and its exit, with L1 left empty above it
     foreach {pmos nmos} {XMoutbp1 XMoutbn1  XMdetbp XMdetbn  XMdetp XMdetn  XMarmsetp2 XMarmkeepn2} {
         gate [list $pmos $nmos] $L0
     }
-    track $L0 [pad XMoutbn1] [pad XMarmkeepn2]
-    set det [pad XMdetn]
-    via2 $det $L0
-    riser $det 0.3 $L0
-    via2 $det 0.45
-    rect metal2 [expr {$det - 0.25}] 0 [expr {$det + 0.25}] 0.8
+    track $L0 [head XMoutbn1] [head XMarmkeepn2]
+    set det [head XMdetn]
+    via2 $det $L0 h
 
     # armed and armedb
     gate {XMoutbp2 XMoutbn2} $L4
-    via1 [strip XMarmsetp2 r] $L4
+    via1 [strip XMarmsetp2 r] $L4 h v
     gate {XMarmedbp XMarmedbn} $L4
-    track $L4 [pad XMoutbn2] [pad XMarmedbn]
+    track $L4 [head XMoutbn2] [head XMarmedbn]
     gate {XMarmkeepp1 XMarmkeepn1} $L0
-    via1 [strip XMarmedbp r] $L0
-    track $L0 [pad XMarmkeepn1] [strip XMarmedbp r]
+    via1 [strip XMarmedbp r] $L0 h v
+    track $L0 [head XMarmkeepn1] [strip XMarmedbp r]
 
     # Set, keeper and clear nodes of the armed latch
     drop XMarmsetp2 l $PB
@@ -557,65 +557,64 @@ proc logic::draw {ox oy} {
     track $ntrack1 [strip XMarmkeepn2 l] [strip XMarmkeepn1 r]
 
     # detb and detl
-    via1 [strip XMdetbp r] $L2
+    via1 [strip XMdetbp r] $L2 h v
     gate {XMarmkeepp2 XMarmclrn2} $L2
     gate {XMdetlp XMdetln} $L2
-    track $L2 [strip XMdetbp r] [pad XMdetln]
-    set detl 28.0
-    via1 [strip XMdetlp r] $L5
+    track $L2 [strip XMdetbp r] [head XMdetln]
+    set detl [expr {$dev(XMreqp4,cx) + 0.1}]
+    via1 [strip XMdetlp r] $L5 h v
     gate {XMreqp1 XMreqn1} $L5
     track $L5 [strip XMdetlp r] $detl
-    via2 $detl $L5
-    riser $detl $L5 $M2
-    via2 $detl $M2
+    via2 $detl $L5 h
+    vwire metal3 $detl $L5 $M2 0.34
+    via2 $detl $M2 h
 
     # gateb
-    via1 [strip XMgatebp r] $L3
+    via1 [strip XMgatebp r] $L3 h v
     gate {XMarmsetp1 XMarmclrn1} $L3
     gate {XMrstp3 XMrstn3} $L3
-    track $L3 [strip XMgatebp r] [pad XMrstn3]
+    track $L3 [strip XMgatebp r] [head XMrstn3]
 
-    # hdetb up to the charge pair and the hold NOR, between the two capacitors
-    set hdetb 14.9
-    via1 [strip XMdetp r] $L5
+    # hdetb up to the charge pair and the hold NOR, 1.2 um clear of the VCON
+    # capacitor's bottom plate
+    lassign [vcon_plate $height] - - hdetb
+    set hdetb [expr {$hdetb + 1.39}]
+    via1 [strip XMdetp r] $L5 h v
     track $L5 [strip XMdetp r] $hdetb
-    via2 $hdetb $L5
-    riser $hdetb $L5 $M0
-    via2 $hdetb $M0
+    via2 $hdetb $L5 h
+    vwire metal3 $hdetb $L5 $M0 0.34
+    via2 $hdetb $M0 h
 
     # RST and its exit
     set rst $dev(XMrstp3,cx)
     drop XMrstp3 l $L0
     drop XMrstn3 r $L0
     track $L0 [strip XMrstp3 l] [strip XMrstn3 r]
-    via2 $rst $L0
-    riser $rst 0.3 $L0
-    via2 $rst 0.45
-    rect metal2 [expr {$rst - 0.25}] 0 [expr {$rst + 0.25}] 0.8
+    via2 $rst $L0 h
     drop XMrstp3 r $PA
     drop XMrstp2 r $PA
     track $PA [strip XMrstp3 r] [strip XMrstp2 r]
 
     # HOLD down from the hold NOR, and holdb
-    set hold 24.1
+    set hold [expr {$nor - 0.27}]
     gate {XMholdbp XMholdbn} $L4
-    track $L4 $hold [pad XMholdbn]
-    via2 $hold $L4
-    riser $hold $L4 $M1
-    via2 $hold $M1
+    track $L4 $hold [head XMholdbn]
+    via2 $hold $L4 h
+    vwire metal3 $hold $L4 $M1 0.34
+    via2 $hold $M1 h
     gate {XMrstp1 XMrstn1} $L1
-    via1 [strip XMholdbp r] $L1
-    track $L1 [pad XMrstn1] [strip XMholdbp r]
+    via1 [strip XMholdbp r] $L1 h v
+    track $L1 [head XMrstn1] [strip XMholdbp r]
 
     # reqb and req
     gate {XMrstp2 XMrstn2} $L2
     gate {XMreqbp XMreqbn} $L2
     drop XMreqp4 l $L2
     drop XMreqn4 r $L2
-    track $L2 [pad XMrstn2] [strip XMreqp4 l] [strip XMreqn4 r]
-    via1 [strip XMreqbp r] $L0
+    track $L2 [head XMrstn2] [strip XMreqp4 l] [strip XMreqn4 r]
+    via1 [strip XMreqbp r] $L0 h v
     gate {XMreqp4 XMreqn4} $L0
-    track $L0 [strip XMreqbp r] [pad XMreqn4]
+    track $L0 [strip XMreqbp r] [head XMreqn4]
     drop XMreqp4 r $PA
     drop XMreqp3 r $PA
     track $PA [strip XMreqp4 r] [strip XMreqp3 r]
@@ -624,41 +623,40 @@ proc logic::draw {ox oy} {
     track $ntrack1 [strip XMreqn1 r] [strip XMreqn3 r]
 
     # CRST from the top edge to both rows
-    # The riser runs beside the NOR, not over its HOLD strips, and jogs to the exit
-    # above the upper NMOS row.
-    set crst 26.9
-    set crstriser $dev(XMreqp2,cx)
+    # The riser runs beside the NOR, not over its HOLD strips.
+    set crst $dev(XMreqp2,cx)
     gate {XMreqp2 XMreqn2} $L1
-    track $L1 $crstriser [pad XMreqn2]
-    via2 $crstriser $L1
-    riser $crstriser $L1 $height
-    rect metal3 [expr {$crst - 0.17}] [expr {$height - 0.5}] [expr {$crstriser + 0.17}] $height
-    via2 $crstriser $M0
+    track $L1 $crst [head XMreqn2]
+    via2 $crst $L1 h
+    vwire metal3 $crst $L1 $height 0.34
+    via2 $crst $M0 h
     gate {XMcrstbp XMcrstbn} $M0
-    track $M0 [pad XMcrstbn] $crstriser
+    track $M0 [head XMcrstbn] $crst
 
     # primed down to the request latch
-    set primed 31.9
+    set primed [expr {$dev(XMreqp3,cx) + 1.2}]
     gate {XMprimedp3 XMprimedn3} $M0
-    via1 [strip XMprimedbp r] $M0
-    track $M0 [pad XMprimedn3] $primed [strip XMprimedbp r]
-    via2 $primed $M0
-    riser $primed $L4 $M0
-    via2 $primed $L4
+    via1 [strip XMprimedbp r] $M0 h v
+    track $M0 [head XMprimedn3] $primed [strip XMprimedbp r]
+    via2 $primed $M0 h
+    vwire metal3 $primed $L4 $M0 0.34
+    via2 $primed $L4 h
     gate {XMreqp3 XMreqn3} $L4
-    track $L4 [pad XMreqn3] $primed
+    track $L4 [head XMreqn3] $primed
 
     # UPPER ROW GATE ROUTING
     foreach {pmos side} {XMrampp.1 r  XMcharge.1 r  XMholdp2.1 r  XMcrstbp r  XMprimedbp r} {
         stretch $pmos $side $nedge2
     }
 
-    # VCON from the left edge to the starving gate
+    # VCON from the left edge to the starving gate, and up to the capacitor's top
+    # plate in metal4
+    set yvcon [expr {$M0 + 1.0}]
     gate XMstarve $M0
-    track $M0 0.2 [pad XMstarve]
-    via2 0.2 $M0
-    rect metal3 0 [expr {$M0 - 0.17}] 0.4 14.66
-    via3 0.2 14.5
+    track $M0 0.2 [head XMstarve]
+    via2 0.2 $M0 h
+    rect metal3 0 [expr {$M0 - 0.17}] 0.4 [expr {$yvcon + 0.16}]
+    via3 0.2 $yvcon h
 
     # starve node
     drop XMstarve r $ptrack2
@@ -672,12 +670,12 @@ proc logic::draw {ox oy} {
     track $ptrack2 [strip XMholdp2.1 l] [strip XMholdp2.2 r]
 
     # timer, which climbs to the capacitor's top plate in metal4
-    set timer 19.5
+    set timer [expr {$dev(XMrampp.3,cx) - 0.38}]
     gate {XMrampn XMrampp.1 XMrampp.2 XMrampp.3} $M1
-    via1 [strip XMcharge.1 r] $M1
+    via1 [strip XMcharge.1 r] $M1 h v
     track $M1 $timer [strip XMcharge.1 r]
-    via2 $timer $M1
-    via3 $timer $M1
+    via2 $timer $M1 h
+    via3 $timer $M1 h
     rect metal3 [expr {$timer - 0.3}] [expr {$M1 - 0.25}] [expr {$timer + 0.3}] [expr {$M1 + 0.2}]
 
     # hdetb on the charge pair and the NOR
@@ -689,27 +687,27 @@ proc logic::draw {ox oy} {
 
     # timerb
     # The NOR's second timerb via sits left of its gates, so that M2 stays free for detl.
-    via1 [strip XMrampp.1 r] $M2
+    via1 [strip XMrampp.1 r] $M2 h v
     drop XMrampp.3 r $M2
     gate XMholdp.1 $M2
     set nortimerb [expr {$nor + 2.13}]
     gate {XMholdn XMholdp.2} $M2 $nortimerb
-    track $M2 [strip XMrampp.1 r] [pad XMholdp.1] $nortimerb
+    track $M2 [strip XMrampp.1 r] [head XMholdp.1] $nortimerb
 
     # HOLD
-    via1 [strip XMholdp2.1 r] $M1
+    via1 [strip XMholdp2.1 r] $M1 h v
     track $M1 $hold [strip XMholdp2.1 r]
 
     # crstb, primedb and detl in the primed latch
-    via1 [strip XMcrstbp r] $M1
+    via1 [strip XMcrstbp r] $M1 h v
     gate {XMprimedp2 XMprimedn2} $M1
-    track $M1 [strip XMcrstbp r] [pad XMprimedn2]
+    track $M1 [strip XMcrstbp r] [head XMprimedn2]
     drop XMprimedp1 l $M1
     drop XMprimedn1 r $M1
     gate {XMprimedbp XMprimedbn} $M1
-    track $M1 [strip XMprimedp1 l] [strip XMprimedn1 r] [pad XMprimedbn]
+    track $M1 [strip XMprimedp1 l] [strip XMprimedn1 r] [head XMprimedbn]
     gate {XMprimedp1 XMprimedn1} $M2
-    track $M2 $detl [pad XMprimedn1]
+    track $M2 $detl [head XMprimedn1]
     drop XMprimedn2 l $ntrack2
     drop XMprimedn3 r $ntrack2
     track $ntrack2 [strip XMprimedn2 l] [strip XMprimedn3 r]
@@ -717,66 +715,62 @@ proc logic::draw {ox oy} {
     # CAPACITORS
     # Other metal3 must stay 1.2 um from a bottom plate and 1.34 um from capm, and
     # no via2 may sit under capm, so each bottom plate is tied down beside its capm
-    # and each top plate leaves in metal4.
-    mim XCvcon 7.58 13.65
-    rect metal4 0.035 14.3 2.3 14.7
-    foreach xv {12.3 12.9} {
-        via1 $xv $vdd
-        via2 $xv $vdd
+    # and each top plate leaves in metal4. The generator draws capm 0.2 um in from
+    # the plate's left edge and 0.3 um up from its lower edge, and the plate's
+    # contact strip on the right.
+    lassign [capacitor XCvcon {*}[lrange [vcon_plate $height] 0 1]] x1 - x2
+    foreach xv [list [expr {$x2 - 1.21}] [expr {$x2 - 0.61}]] {
+        via1 $xv $vdd h v
+        via2 $xv $vdd h
     }
-    mim XCtimer 18.93 17.15
-    rect metal4 [expr {$timer - 0.5}] [expr {$M1 - 0.165}] [expr {$timer + 0.165}] 16.4
-    foreach xv {20.2 20.8} {
-        via1 $xv $vss2
-        via2 $xv $vss2
+    rect metal4 0.035 [expr {$yvcon - 0.2}] [expr {$x1 + 0.65}] [expr {$yvcon + 0.2}]
+    lassign [dict get $capacitors XCtimer] - w - l
+    set capm [list [expr {$timer + 0.2 - $w}] [expr {$M1 + 1.75}] [expr {$timer + 0.2}] [expr {$M1 + 1.75 + $l}]]
+    capacitor XCtimer [expr {[lindex $capm 0] - 0.2}] [expr {[lindex $capm 1] - 0.3}]
+    rect metal4 [expr {$timer - 0.5}] [expr {$M1 - 0.165}] [expr {$timer + 0.165}] [expr {[lindex $capm 1] + 0.65}]
+    foreach dx {0.5 1.1} {
+        via1 [expr {[lindex $capm 2] + $dx}] $vss2 h v
+        via2 [expr {[lindex $capm 2] + $dx}] $vss2 h
     }
 
-    # SUPPLY EXITS
-    # VSS rails are joined at the right end. VDD leaves below the primed latch, where
-    # the lower rows have already ended.
-    set vssx 36.65
+    # SUPPLY RISERS
     rect metal2 $vssx [expr {$vss1 - 0.24}] [expr {$vssx + 1.0}] [expr {$vss2 + 0.24}]
     rect via1 [expr {$vssx + 0.1}] [expr {$vss1 - 0.13}] [expr {$vssx + 0.9}] [expr {$vss1 + 0.13}]
     rect via1 [expr {$vssx + 0.1}] [expr {$vss2 - 0.13}] [expr {$vssx + 0.9}] [expr {$vss2 + 0.13}]
-    rect metal2 0.3 0 1.8 0.8
-    rect via1 0.4 [expr {$vss1 - 0.13}] 1.7 [expr {$vss1 + 0.13}]
-    set vddx 34.05
     rect metal2 $vddx 0 [expr {$vddx + 1.5}] [expr {$vdd + 0.24}]
     rect via1 [expr {$vddx + 0.1}] [expr {$vdd - 0.13}] [expr {$vddx + 1.4}] [expr {$vdd + 0.13}]
 
     # NET LABELS
     foreach {text layer xl yl} [list \
-        DET metal2 $det 0.4  RST metal2 $rst 0.4  GOFF metal2 $goff 0.4 \
-        VSS metal2 1.05 0.4  VDD metal2 [expr {$vddx + 0.75}] 0.4 \
-        OUT metal2 0.2 $L1  GATE metal2 0.2 $L0  VCON metal3 0.2 14.0 \
+        DET metal2 $det $L0  RST metal2 $rst $L0  GOFF metal2 $goff $L2 \
+        OUT metal2 0.2 $L1  GATE metal2 0.2 $L0  VCON metal3 0.2 [expr {$M0 + 0.5}] \
         CRST metal3 $crst [expr {$height - 0.2}]  HOLD metal2 $hold $L4 \
-        armed metal2 9.5 $L4  req metal2 26.5 $L0  primed metal2 [expr {$primed + 1.0}] $M0  timer metal2 21.0 $M1] {
-        label $text $layer $xl $yl
+        armed metal2 [expr {[head XMoutbn2] + 3.35}] $L4  req metal2 [strip XMreqbp r] $L0 \
+        primed metal2 [expr {$primed + 1.0}] $M0  timer metal2 [strip XMcharge.1 r] $M1] {
+        label_at $text $layer $xl $yl
     }
     snap $snapping
 
     # EXITS
+    # DET, RST and GOFF leave downwards on metal3 from their via2 pads, the supplies
+    # from the lower VSS rail and the foot of the VDD riser.
     set exits [dict create bbox [list 0 0 $width $height]]
-    foreach {net xe} [list DET $det RST $rst GOFF $goff] {
-        dict set exits $net [list metal2 [expr {$xe - 0.25}] 0 [expr {$xe + 0.25}] 0.8]
+    foreach {net xe ye} [list DET $det $L0 RST $rst $L0 GOFF $goff $L2] {
+        dict set exits $net [list metal3 [expr {$xe - 0.17}] [expr {$ye - 0.17}] [expr {$xe + 0.17}] [expr {$ye + 0.17}]]
     }
-    dict set exits VSS {metal2 0.3 0 1.8 0.8}
+    dict set exits VSS [list metal1 0.3 [expr {$vss1 - 0.24}] [expr {$width - 0.3}] [expr {$vss1 + 0.24}]]
     dict set exits VDD [list metal2 $vddx 0 [expr {$vddx + 1.5}] 0.8]
     dict set exits OUT [list metal2 0 [expr {$L1 - 0.13}] 0.5 [expr {$L1 + 0.13}]]
     dict set exits GATE [list metal2 0 [expr {$L0 - 0.13}] 0.5 [expr {$L0 + 0.13}]]
-    dict set exits VCON [list metal3 0 [expr {$M0 - 0.17}] 0.4 14.66]
+    dict set exits VCON [list metal3 0 [expr {$M0 - 0.17}] 0.4 [expr {$yvcon - 0.2}]]
     dict set exits CRST [list metal3 [expr {$crst - 0.17}] [expr {$height - 0.5}] [expr {$crst + 0.17}] $height]
     dict for {net shape} $exits {
         if {$net eq "bbox"} {
-            set corners {}
-            foreach {xc yc} $shape {
-                lappend corners [shift $xc $ox] [shift $yc $oy]
-            }
-            dict set exits bbox $corners
+            dict set exits bbox [moved {*}$shape]
         } else {
-            lassign $shape layer xa ya xb yb
-            dict set exits $net [list $layer [shift $xa $ox] [shift $ya $oy] [shift $xb $ox] [shift $yb $oy]]
+            dict set exits $net [list [lindex $shape 0] {*}[moved {*}[lrange $shape 1 end]]]
         }
     }
+    draw::leave
     return $exits
 }
