@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
-from pulses import NS, InputError, Record                      # noqa: E402
+from pulses import NS, ONSET_CURRENT, PHOTON_LEVEL, InputError, Record   # noqa: E402
 from timing import ARMED_FRACTION, RELEASED_FRACTION, crossing, cycle, supply  # noqa: E402
 import deadtime                                                 # noqa: E402
 import events                                                   # noqa: E402
@@ -16,6 +18,7 @@ import icarus                                                   # noqa: E402
 
 DECK = ROOT / "benches" / "model.spice"
 SLOW_DECK = ROOT / "benches" / "model_slow.spice"
+HELD_DECK = ROOT / "benches" / "model_held.spice"
 EVENTS_BENCH = ROOT / "model" / "events_tb.sv"
 
 FIT_VCON = [0.2, 0.4, 0.5, 0.7, 0.8, 1.0]     # pixels 1 to 6, the last two in the slow deck
@@ -27,9 +30,14 @@ LONG_PIXEL = "6"                               # the 1.0 V fit point, for the CR
 FIT_LIMIT = 0.03                               # largest relative residual of a fit point
 CRST_GAIN = 1.0 * NS                           # least that a CRST edge must shorten the cycle
 GATE_OFF_FRACTION = 0.95                       # of VEX, the anode held by a gate-OFF
+REARMED_MARGIN = 0.105                         # V below VEX, where the SPAD latches again
+AVALANCHE_WINDOW = 0.3 * NS                    # photon to the onset it starts
+GAP_RATIO = 1.1                                # least ratio of the near and far extensions
+PARALLEL = 2                                   # ngspice runs at once
 
 # Each model run counts at 100 arrivals per predicted dead time, so the wait after each cycle is
-# 1% of it, and the mean interval less the mean wait is the dead time.
+# 1% of it. The mean interval less the mean wait and the held cycles' share of the extension is
+# the dead time.
 ARRIVALS_PER_CYCLE = 100.0
 MODEL_INTERVALS = 200
 
@@ -37,6 +45,9 @@ COLUMNS = (["time", "vdd", "vex", "det1", "out1", "crst8", "anode9", "rstx9", "g
            + [f"{name}{pixel}" for pixel in (1, 2, 3, 4, 7, 8) for name in ("iav", "anode", "rstx")])
 SLOW_COLUMNS = ["time", "vdd", "vex"] + [f"{name}{pixel}" for pixel in SLOW_PIXELS
                                          for name in ("iav", "anode", "rstx")]
+HELD_COLUMNS = ["time", "vdd", "vex", "iav", "anode", "rstx", "out", "ph"]
+HELD_RECORDS = ["model_held_first.dat", "model_held.dat", "model_gap_near.dat",
+                "model_gap_far.dat"]
 
 
 class BenchError(Exception):
@@ -53,31 +64,61 @@ def write_deck(folder, source, header, netlist, corner):
     return deck
 
 
-# The slow fit points run beside the others, each deck in its own single-threaded ngspice, so
-# that the 3 us record carries two pixels instead of nine.
-def simulate(folder, header, netlist, corner):
+# Each deck runs in its own single-threaded ngspice in the deck's folder, at most limit at once
+# and in the order given, so the longest should come first. A job is a deck and the records
+# that it must write.
+def run_decks(jobs, limit):
     environment = dict(os.environ, ROOT=str(ROOT))
-    runs = []
-    for source, record in ((DECK, "model.dat"), (SLOW_DECK, "model_slow.dat")):
-        deck = write_deck(folder, source, header, netlist, corner)
-        log = folder / f"{source.stem}.log"
-        with open(log, "w") as handle:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=environment,
-                                       stdout=handle, stderr=subprocess.STDOUT)
-        runs.append((process, log, folder / record))
+    waiting = list(jobs)
+    running = []
+    while waiting or running:
+        while waiting and len(running) < limit:
+            deck, records = waiting.pop(0)
+            log = deck.with_suffix(".log")
+            with open(log, "w") as handle:
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
+                                           env=environment, stdout=handle,
+                                           stderr=subprocess.STDOUT)
+            running.append((process, log, records))
+        finished = next((run for run in running if run[0].poll() is not None), None)
+        if finished is None:
+            time.sleep(0.2)
+            continue
+        running.remove(finished)
+        try:
+            check_run(*finished)
+        except BenchError:
+            for process, _, _ in running:
+                process.kill()
+                process.wait()
+            raise
 
-    records = []
-    for process, log, record in runs:
-        code = process.wait()
-        text = log.read_text(errors="replace")
-        trouble = [line for line in text.splitlines()
-                   if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
-                   or "aborted" in line.lower() or "timestep too small" in line.lower()]
-        if code != 0 or trouble or not record.exists():
-            raise BenchError(f"ngspice failed (exit {code}), see {log}"
-                             + "".join(f"\n  {line}" for line in trouble[:10]))
-        records.append(record)
-    return records
+
+def check_run(process, log, records):
+    code = process.wait()
+    text = log.read_text(errors="replace")
+    trouble = [line for line in text.splitlines()
+               if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)
+               or "aborted" in line.lower() or "timestep too small" in line.lower()]
+    missing = [record.name for record in records if not record.exists()]
+    if code != 0 or trouble or missing:
+        raise BenchError(f"ngspice failed (exit {code}), see {log}"
+                         + (f"; no {', '.join(missing)}" if missing else "")
+                         + "".join(f"\n  {line}" for line in trouble[:10]))
+
+
+# The slow fit points run in a deck of their own, so that the 3 us record carries two pixels
+# instead of nine, and the held cycle follows it.
+def block_jobs(folder, header, netlist, corner):
+    return [(write_deck(folder, source, header, netlist, corner),
+             [folder / name for name in records])
+            for source, records in ((DECK, ["model.dat"]), (SLOW_DECK, ["model_slow.dat"]),
+                                    (HELD_DECK, HELD_RECORDS))]
+
+
+def block_records(folder):
+    return ([Record(folder / "model.dat", COLUMNS), Record(folder / "model_slow.dat", SLOW_COLUMNS)]
+            + [Record(folder / name, HELD_COLUMNS) for name in HELD_RECORDS])
 
 
 def record_of(fast, slow, pixel):
@@ -135,38 +176,107 @@ def fixed_phases(record, slow):
     return phases
 
 
-# MODEL
+# HELD CYCLE
+# The first record has one photon, and the second adds a photon just after its reset has pulled
+# the anode 0.105 V below VEX. That avalanche is held until the reset lets go, and its own cycle
+# ends held_extension_ns later than the undisturbed ready plus the dead time.
 
-def model_dead_time(compiled, folder, vcon, predicted, name):
-    rate = ARRIVALS_PER_CYCLE / predicted
-    path = folder / f"events_{name}.txt"
-    icarus.run_bench(compiled, {"vcon": f"{vcon:g}", "rate": f"{rate:.9g}", "pdp": 1, "dcr": 0,
-                                "counts": MODEL_INTERVALS + 1, "events": path})
-    return events.dead_time(events.read_events(path)["out"], rate)
+def held_phases(first, held):
+    vex = supply(first, "vex")
+    vdd = supply(first, "vdd")
+    undisturbed = cycle(first)
+    ready = undisturbed["onset"] + undisturbed["dead"]
+    reset = crossing(first, first["rstx"], RELEASED_FRACTION * vex, True, undisturbed["onset"],
+                     "the reset")
+    rearmed = crossing(first, first["anode"], vex - REARMED_MARGIN, False, reset,
+                       "the anode re-arming")
+    if rearmed >= ready:
+        raise BenchError(f"the anode re-armed at {rearmed / NS:.3f} ns, after the pixel was ready "
+                         f"at {ready / NS:.3f} ns")
+
+    photon = crossing(held, held["ph"], PHOTON_LEVEL, True, rearmed - AVALANCHE_WINDOW,
+                      "the photon after re-arming")
+    if not rearmed <= photon < ready:
+        raise BenchError(f"the photon at {photon / NS:.3f} ns is outside the re-armed window "
+                         f"from {rearmed / NS:.3f} to {ready / NS:.3f} ns")
+    onset = crossing(held, held["iav"], ONSET_CURRENT, True, photon, "the held avalanche")
+    if onset > photon + AVALANCHE_WINDOW:
+        raise BenchError(f"the photon at {photon / NS:.3f} ns started no avalanche within "
+                         f"{AVALANCHE_WINDOW / NS:g} ns")
+    let_go = crossing(held, held["rstx"], RELEASED_FRACTION * vex, False, onset,
+                      "the release that held the avalanche")
+    pulse = crossing(held, held["out"], vdd / 2, True, let_go, "the held avalanche's pulse")
+    reset = crossing(held, held["rstx"], RELEASED_FRACTION * vex, True, let_go,
+                     "the held cycle's reset")
+    if pulse > reset:
+        raise BenchError(f"the held avalanche gave no pulse before its reset at "
+                         f"{reset / NS:.3f} ns")
+    armed = crossing(held, held["anode"], ARMED_FRACTION * vex, False, reset,
+                     "the anode arming after the held cycle")
+    released = crossing(held, held["rstx"], RELEASED_FRACTION * vex, False, reset,
+                        "the held cycle's release")
+    return {"rearm_to_ready_ns": (ready - rearmed) / NS,
+            "held_extension_ns": (max(armed, released) - ready - undisturbed["dead"]) / NS,
+            "held_release_delay_ns": (let_go - undisturbed["released"]) / NS}
 
 
-def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        corner = os.environ["SIGNOFF_CORNER"]
-        vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        print(f"model.py: the signoff environment is incomplete ({error})", file=sys.stderr)
-        return 2
+# EARLY CYCLES
+# A second photon 0.1 ns and 2 ns after the undisturbed ready starts a cycle that runs longer
+# than the undisturbed one, because the hold-off's starving node is still recharging. The model
+# adds gap_extension_ns * exp(-gap / gap_decay_ns), which these two cycles fix.
 
-    try:
-        fast_path, slow_path = simulate(folder, header, netlist, corner)
-        record, slow = Record(fast_path, COLUMNS), Record(slow_path, SLOW_COLUMNS)
-        points = [(vcon, cycle(record_of(record, slow, str(pixel)), str(pixel))["dead"] / NS)
-                  for pixel, vcon in enumerate(FIT_VCON, 1)]
-        check = cycle(record, str(len(FIT_VCON) + 1))["dead"] / NS
-        phases = fixed_phases(record, slow)
-    except (InputError, BenchError) as error:
-        print(f"model.py: {error}", file=sys.stderr)
-        return 1
+def early_cycle(first, record):
+    """The gap (s) from the undisturbed ready to the second onset, and how much longer (s) than
+    the undisturbed cycle the second runs."""
+    vex = supply(first, "vex")
+    undisturbed = cycle(first)
+    ready = undisturbed["onset"] + undisturbed["dead"]
+    photon = crossing(record, record["ph"], PHOTON_LEVEL, True, undisturbed["onset"] + NS,
+                      f"the second photon in {record.name}")
+    if photon < ready:
+        raise BenchError(f"the photon at {photon / NS:.3f} ns in {record.name} comes before the "
+                         f"pixel is ready at {ready / NS:.3f} ns")
+    onset = crossing(record, record["iav"], ONSET_CURRENT, True, photon,
+                     f"the second avalanche in {record.name}")
+    if onset > photon + AVALANCHE_WINDOW:
+        raise BenchError(f"the photon at {photon / NS:.3f} ns in {record.name} started no "
+                         f"avalanche within {AVALANCHE_WINDOW / NS:g} ns")
+    reset = crossing(record, record["rstx"], RELEASED_FRACTION * vex, True, onset,
+                     f"the second reset in {record.name}")
+    armed = crossing(record, record["anode"], ARMED_FRACTION * vex, False, reset,
+                     f"the second arming in {record.name}")
+    released = crossing(record, record["rstx"], RELEASED_FRACTION * vex, False, reset,
+                        f"the second release in {record.name}")
+    return onset - ready, max(armed, released) - onset - undisturbed["dead"]
 
-    # FIT
+
+def gap_phases(first, near, far):
+    (near_gap, near_extra), (far_gap, far_extra) = early_cycle(first, near), early_cycle(first, far)
+    if not near_gap < far_gap:
+        raise BenchError(f"the near gap ({near_gap / NS:.3f} ns) is not shorter than the far gap "
+                         f"({far_gap / NS:.3f} ns)")
+    if not (far_extra > 0 and near_extra > GAP_RATIO * far_extra):
+        raise BenchError(f"a cycle {near_gap / NS:.3f} ns after ready runs "
+                         f"{near_extra / NS:.4f} ns longer and one {far_gap / NS:.3f} ns after it "
+                         f"{far_extra / NS:.4f} ns, too alike or too small to fix a falling "
+                         f"exponential")
+    decay = (far_gap - near_gap) / math.log(near_extra / far_extra)
+    return {"gap_extension_ns": near_extra * math.exp(near_gap / decay) / NS,
+            "gap_decay_ns": decay / NS}
+
+
+# TABLE ROW
+
+def table_row(folder, corner, vdd, temp):
+    """Fit and phases from the block runs in folder, printed, and the row with the dead time at
+    the held-out VCON."""
+    record, slow, first, held, near, far = block_records(folder)
+    points = [(vcon, cycle(record_of(record, slow, str(pixel)), str(pixel))["dead"] / NS)
+              for pixel, vcon in enumerate(FIT_VCON, 1)]
+    check = cycle(record, str(len(FIT_VCON) + 1))["dead"] / NS
+    phases = fixed_phases(record, slow)
+    held_cycle = dict(held_phases(first, held), **gap_phases(first, near, far))
+
     card = deadtime.fit(points, vdd, temp, slope=deadtime.CARD_SLOPE)
     result = deadtime.fit(points, vdd, temp)
     print(f"transistors at {corner}: " + ", ".join(f"{vcon:g} V {dead:.4g} ns"
@@ -180,25 +290,66 @@ def main():
     worst_vcon, worst = result["worst"]
     print(f"fit_worst_pct = {worst * 100:.4f}")
     if abs(worst) > FIT_LIMIT:
-        print(f"model.py: the fit misses {worst_vcon:g} V by {worst * 100:+.2f}%, over "
-              f"{FIT_LIMIT * 100:g}%", file=sys.stderr)
-        return 1
+        raise BenchError(f"the fit misses {worst_vcon:g} V by {worst * 100:+.2f}%, over "
+                         f"{FIT_LIMIT * 100:g}%")
 
     row = dict(phases, corner=corner, vdd=vdd, temp=temp, n=result["n"], vt=result["vt"],
-               k_ns=result["k_ns"], t_fixed_ns=result["t_fixed_ns"])
-    table = folder / "model_row.csv"
-    deadtime.write_table(table, [row], f"Written by benches/model.py at corner {corner}")
-    print(f"table row ({table}): " + ",".join(deadtime.format_row(row)))
-    for name, value in phases.items():
+               k_ns=result["k_ns"], t_fixed_ns=result["t_fixed_ns"],
+               **{name: held_cycle[name] for name in ("rearm_to_ready_ns", "held_extension_ns",
+                                                      "gap_extension_ns", "gap_decay_ns")})
+    for name, value in list(phases.items()) + list(held_cycle.items()):
         print(f"{name} = {value:.4f}")
+    return row, check
+
+
+def write_row(folder, row, writer):
+    table = folder / "model_row.csv"
+    deadtime.write_table(table, [row], f"Written by {writer} at corner {row['corner']}")
+    print(f"table row ({table}): " + ",".join(deadtime.format_row(row)))
+    return table
+
+
+# MODEL
+
+def model_dead_time(compiled, folder, vcon, row, name):
+    rate = ARRIVALS_PER_CYCLE / deadtime.dead_time(vcon, row)
+    path = folder / f"events_{name}.txt"
+    icarus.run_bench(compiled, {"vcon": f"{vcon:g}", "rate": f"{rate:.9g}", "pdp": 1, "dcr": 0,
+                                "counts": MODEL_INTERVALS + 1, "events": path})
+    return events.dead_time(events.read_events(path)["out"], rate, row["rearm_to_ready_ns"],
+                            row["held_extension_ns"], row["gap_extension_ns"],
+                            row["gap_decay_ns"])
+
+
+def environment():
+    """Folder, header, netlist, corner, VDD and temperature from signoff, or a KeyError or
+    ValueError."""
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_CORNER"],
+            float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+
+
+def main():
+    try:
+        folder, header, netlist, corner, vdd, temp = environment()
+    except (KeyError, ValueError) as error:
+        print(f"model.py: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 2
+
+    try:
+        run_decks(block_jobs(folder, header, netlist, corner), PARALLEL)
+        row, check = table_row(folder, corner, vdd, temp)
+        table = write_row(folder, row, "benches/model.py")
+    except (InputError, BenchError, deadtime.TableError) as error:
+        print(f"model.py: {error}", file=sys.stderr)
+        return 1
 
     # MODEL RUNS
     try:
         compiled = folder / "events_tb.vvp"
         icarus.compile_bench([EVENTS_BENCH], compiled, {"TABLE": icarus.quoted(table),
                                                         "CORNER": icarus.quoted(corner)})
-        model = {vcon: model_dead_time(compiled, folder, vcon, deadtime.dead_time(vcon, row),
-                                       f"{vcon:g}V")
+        model = {vcon: model_dead_time(compiled, folder, vcon, row, f"{vcon:g}V")
                  for vcon in (CHECK_VCON, FIT_VCON[0], FIT_VCON[-1])}
     except (icarus.IcarusError, events.EventError) as error:
         print(f"model.py: {error}", file=sys.stderr)

@@ -18,8 +18,8 @@ module arrivals_tb;
 
     // GATE stays low, so every arrival is drawn and none starts a cycle
     pixel #(.TABLE(`TABLE), .CORNER("fixed"), .SEED(7)) dut (
-        .gate(1'b0), .crst(1'b0), .vcon(0.6), .photon_rate(photon_rate), .pdp(pdp), .dcr(dcr),
-        .out(out), .onset(onset)
+        .gate(1'b0), .crst(1'b0), .photon(1'b0), .vcon(0.6), .photon_rate(photon_rate),
+        .pdp(pdp), .dcr(dcr), .out(out), .onset(onset)
     );
 
     real gaps [GAPS];

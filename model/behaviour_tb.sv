@@ -22,8 +22,8 @@ module behaviour_tb;
     int   failures = 0;
 
     pixel #(.TABLE(`TABLE), .CORNER("fixed"), .SEED(3)) dut (
-        .gate(gate), .crst(crst), .vcon(0.6), .photon_rate(photon_rate), .pdp(1.0), .dcr(0.0),
-        .out(out), .onset(onset)
+        .gate(gate), .crst(crst), .photon(1'b0), .vcon(0.6), .photon_rate(photon_rate),
+        .pdp(1.0), .dcr(0.0), .out(out), .onset(onset)
     );
 
     // RECORD

@@ -18,8 +18,15 @@ GARBLED = {
     "model_table_nan.csv": "vt is \"nan\", not a number",
     "model_table_missing_corner.csv": "has no row for corner tt",
     "model_table_negative_time.csv": "crst_to_ready_ns is -1.243, a negative time",
-    "model_table_short_row.csv": "a row of 11 fields against 12 columns",
+    "model_table_short_row.csv": "a row of 15 fields against 16 columns",
     "model_table_repeated_corner.csv": "has 2 rows for corner tt",
+    "model_table_missing_window.csv": "has no column rearm_to_ready_ns",
+    "model_table_negative_window.csv": "rearm_to_ready_ns is -0.497, a negative time",
+    "model_table_bad_extension.csv": "held_extension_ns is \"0.3.09\", not a number",
+    "model_table_short_held_cycle.csv":
+        "held_extension_ns of -2.5 ends a held cycle before its pulse",
+    "model_table_negative_gap.csv": "gap_extension_ns is -0.257, a negative time",
+    "model_table_gap_without_decay.csv": "gap_extension_ns of 0.257 needs a gap_decay_ns",
     "model_table_empty.csv": "is empty",
     "model_table_absent.csv": "cannot open the table",
 }
@@ -35,14 +42,14 @@ def check_arrivals(folder):
     print(output.strip())
 
 
-def check_behaviour(folder):
-    compiled = folder / "behaviour_tb.vvp"
-    icarus.compile_bench([MODEL / "behaviour_tb.sv"], compiled,
+def check_behaviour(folder, bench, passed):
+    compiled = folder / f"{bench}.vvp"
+    icarus.compile_bench([MODEL / f"{bench}.sv"], compiled,
                          {"TABLE": icarus.quoted(CASES / "model_fixed.csv")})
     output = icarus.run_bench(compiled)
-    if "PASS: pixel model behaviour" not in output:
-        raise icarus.IcarusError(f"behaviour_tb did not report a pass:\n{output}")
-    print("behaviour_tb: passed")
+    if f"PASS: {passed}" not in output:
+        raise icarus.IcarusError(f"{bench} did not report a pass:\n{output}")
+    print(f"{bench}: passed")
 
 
 def check_table(folder, name, expected):
@@ -64,7 +71,9 @@ def main():
     failures = 0
     with tempfile.TemporaryDirectory() as scratch:
         folder = Path(scratch)
-        checks = [(check_arrivals, (folder,)), (check_behaviour, (folder,))]
+        checks = [(check_arrivals, (folder,)),
+                  (check_behaviour, (folder, "behaviour_tb", "pixel model behaviour")),
+                  (check_behaviour, (folder, "held_tb", "re-armed window"))]
         checks.append((check_table, (folder, "model_table_good.csv", None)))
         checks += [(check_table, (folder, name, expected)) for name, expected in GARBLED.items()]
         for function, arguments in checks:

@@ -13,10 +13,13 @@ CHARGE = 1.602176634e-19
 CARD_SLOPE = 2.5373
 
 COLUMNS = ["corner", "vdd", "temp", "n", "vt", "k_ns", "t_fixed_ns", "onset_to_det_ns",
-           "onset_to_out_ns", "out_fall_ns", "crst_to_ready_ns", "gate_to_ready_ns"]
-# out_fall_ns is OUT's fall less the end of the cycle, and the only column that may be negative
+           "onset_to_out_ns", "out_fall_ns", "crst_to_ready_ns", "gate_to_ready_ns",
+           "rearm_to_ready_ns", "held_extension_ns", "gap_extension_ns", "gap_decay_ns"]
+# out_fall_ns and held_extension_ns are differences of two cycle ends, so they may be negative
 TIMES = ["k_ns", "t_fixed_ns", "onset_to_det_ns", "onset_to_out_ns", "crst_to_ready_ns",
-         "gate_to_ready_ns"]
+         "gate_to_ready_ns", "rearm_to_ready_ns", "gap_extension_ns", "gap_decay_ns"]
+
+OUT_MINIMUM = 0.2   # ns, the model's shortest OUT pulse
 
 MIN_POINTS = 4
 SLOPE_RANGE = (1.0, 8.0)
@@ -210,6 +213,12 @@ def read_table(path):
                 raise TableError(f"{path}, corner {row['corner']}: {column} is not finite")
             if column in TIMES and row[column] < 0:
                 raise TableError(f"{path}, corner {row['corner']}: {column} is negative")
+        if row["gap_extension_ns"] > 0 and row["gap_decay_ns"] == 0:
+            raise TableError(f"{path}, corner {row['corner']}: gap_extension_ns needs a "
+                             f"gap_decay_ns")
+        if row["t_fixed_ns"] + row["held_extension_ns"] < row["onset_to_out_ns"] + OUT_MINIMUM:
+            raise TableError(f"{path}, corner {row['corner']}: a held cycle ends before its "
+                             f"pulse")
         if row["corner"] in rows:
             raise TableError(f"{path}: two rows for corner {row['corner']}")
         rows[row["corner"]] = row

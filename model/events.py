@@ -59,17 +59,27 @@ def finite(text):
 
 # MEASURES
 
-def dead_time(out_times, rate):
+def dead_time(out_times, rate, window=0.0, extension=0.0, gap_extension=0.0, gap_decay=0.0):
     """Dead time (ns) of a pixel counting Poisson arrivals at rate (per ns), from its OUT edges.
 
-    Each count follows the end of the previous cycle after an exponential wait of mean 1/rate,
-    so the mean interval less 1/rate is the dead time."""
+    An arrival in the re-armed window (ns) before the end of a cycle starts the next cycle at
+    that end, and that cycle runs extension ns longer. Otherwise the next count follows the end
+    after an exponential wait X of mean 1/rate, and its cycle runs gap_extension * exp(-X /
+    gap_decay) longer, whose mean is gap_extension * rate * gap_decay / (1 + rate * gap_decay).
+    With p the chance of an arrival in the window, the mean interval is the dead time plus
+    p * extension plus (1 - p) times the mean wait and the mean of that addition."""
     if not rate > 0:
         raise EventError(f"the arrival rate must be positive, not {rate}")
+    if not (window >= 0 and gap_extension >= 0 and gap_decay >= 0):
+        raise EventError(f"the window ({window}), gap extension ({gap_extension}) and its decay "
+                         f"({gap_decay}) must not be negative")
     intervals = [later - earlier for earlier, later in zip(out_times, out_times[1:])]
     if len(intervals) < MIN_INTERVALS:
         raise EventError(f"{len(intervals)} OUT intervals, fewer than {MIN_INTERVALS}")
-    return sum(intervals) / len(intervals) - 1 / rate
+    held = 1 - math.exp(-rate * window)
+    recovered = gap_extension * rate * gap_decay / (1 + rate * gap_decay)
+    return (sum(intervals) / len(intervals) - held * extension
+            - (1 - held) * (1 / rate + recovered))
 
 
 def count_rate(out_times, span):

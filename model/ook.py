@@ -113,9 +113,11 @@ def main():
                         reference = fresh_window(rates[value], bit_ns, DEAD_TIME)
                         source = "(2), whole bit"
                     else:
-                        # counting opens once the pixel is ready after gate-ON and closes when
-                        # DET could no longer rise before GATE falls
-                        window = bit_ns - row["gate_to_ready_ns"] - row["onset_to_det_ns"]
+                        # counting opens in the re-armed window before the pixel is ready
+                        # after gate-ON, since a photon held there counts at the release, and
+                        # closes when DET could no longer rise before GATE falls
+                        window = (bit_ns - row["gate_to_ready_ns"] + row["rearm_to_ready_ns"]
+                                  - row["onset_to_det_ns"])
                         reference = fresh_window(rates[value], window, DEAD_TIME)
                         source = f"(2), {window:.2f} ns window"
                     lines.append(f"| {MODE_NAMES[mode]} | {bit_ns:g} | {value} | {count} | "

@@ -46,8 +46,8 @@ module ook_tb;
     logic out, onset;
 
     pixel #(.TABLE(`TABLE), .CORNER(`CORNER), .SEED(11)) dut (
-        .gate(gate), .crst(crst), .vcon(vcon), .photon_rate(photon_rate), .pdp(pdp), .dcr(dcr),
-        .out(out), .onset(onset)
+        .gate(gate), .crst(crst), .photon(1'b0), .vcon(vcon), .photon_rate(photon_rate),
+        .pdp(pdp), .dcr(dcr), .out(out), .onset(onset)
     );
 
     // BITS

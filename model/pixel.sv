@@ -8,19 +8,20 @@ module pixel #(
 ) (
     input  logic gate,
     input  logic crst,
+    input  logic photon,        // each rising edge is a photon arrival, kept with probability pdp
     input  real  vcon,          // V
     input  real  photon_rate,   // photons per ns
     input  real  pdp,
     input  real  dcr,           // counts per ns
     output logic out,
-    output logic onset
+    output logic onset          // start of each detected cycle
 );
 
     localparam real BOLTZMANN   = 1.380649e-23;
     localparam real CHARGE      = 1.602176634e-19;
     localparam real ONSET_WIDTH = 0.1;   // ns
     localparam real OUT_MINIMUM = 0.2;   // ns, shortest OUT pulse
-    localparam int  COLUMNS     = 12;
+    localparam int  COLUMNS     = 16;
     localparam int  MAX_FIELDS  = 32;
 
     // TABLE ROW
@@ -35,11 +36,16 @@ module pixel #(
     real out_fall;           // ns, OUT falls this long after the pixel is ready (may be negative)
     real crst_to_ready;      // ns
     real gate_to_ready;      // ns
+    real rearm_to_ready;     // ns, the re-armed window before each ready
+    real held_extension;     // ns, a held cycle ends this much after ready plus the dead time
+    real gap_extension;      // ns, added to a cycle that starts at the previous ready
+    real gap_decay;          // ns, the gap over which that addition falls by e
     bit  loaded = 0;
 
     string column_names [COLUMNS] = '{"corner", "vdd", "temp", "n", "vt", "k_ns", "t_fixed_ns",
                                       "onset_to_det_ns", "onset_to_out_ns", "out_fall_ns",
-                                      "crst_to_ready_ns", "gate_to_ready_ns"};
+                                      "crst_to_ready_ns", "gate_to_ready_ns", "rearm_to_ready_ns",
+                                      "held_extension_ns", "gap_extension_ns", "gap_decay_ns"};
     string fields [MAX_FIELDS];
     int    field_count;
     int    column_index [COLUMNS];
@@ -165,6 +171,10 @@ module pixel #(
             out_fall      = number(9);
             crst_to_ready = time_of(10);
             gate_to_ready = time_of(11);
+            rearm_to_ready = time_of(12);
+            held_extension = number(13);
+            gap_extension  = time_of(14);
+            gap_decay      = time_of(15);
         end
         $fclose(descriptor);
 
@@ -180,6 +190,12 @@ module pixel #(
         if (out_fall >= onset_to_out)
             $fatal(1, "pixel: %s, corner %s: OUT falls %g ns after a cycle, into the next pulse",
                    TABLE, CORNER, out_fall);
+        if (gap_extension > 0 && gap_decay == 0)
+            $fatal(1, "pixel: %s, corner %s: gap_extension_ns of %g needs a gap_decay_ns", TABLE,
+                   CORNER, gap_extension);
+        if (t_fixed + held_extension < onset_to_out + OUT_MINIMUM)
+            $fatal(1, "pixel: %s, corner %s: held_extension_ns of %g ends a held cycle before %s",
+                   TABLE, CORNER, held_extension, "its pulse");
     endtask
 
     // DEAD TIME
@@ -265,12 +281,21 @@ module pixel #(
             draw_dark();
         end
 
+    // A PDP of 1 keeps every edge without a draw, so a bench that replays a photon train leaves
+    // the generator's sequence as it was.
+    always @(posedge photon) if (loaded) begin
+        if (!(pdp >= 0 && pdp <= 1)) $fatal(1, "pixel: pdp is %g", pdp);
+        if (pdp == 1.0 || uniform() < pdp) avalanche();
+    end
+
     // CYCLE
     // busy: a cycle or a gate-OFF is under way and no avalanche can start
     // detected: DET is high, so a CRST edge sets REQ
+    // held: an avalanche in the re-armed window waits for the reset to let go
     bit  busy = 0;
     bit  detected = 0;
     bit  request = 0;
+    bit  held = 0;
     int  cycle_tag = 0;
     int  det_due = 0;
     int  ready_tag = 0;
@@ -280,6 +305,8 @@ module pixel #(
     real natural_ready = 0;
     real ready_time = 0;
     real fall_after_ready = 0;
+    real hold_from = 0;
+    real last_ready = -1.0e9;
     real gate_rise_time = -1;
 
     initial begin
@@ -300,10 +327,15 @@ module pixel #(
 
     // An OUT fall due before the end of the cycle is cancelled with it by a gate-OFF. One due
     // after it is left to the end of the cycle, when it can no longer be cancelled.
+    // The re-armed window is the last rearm_to_ready before whichever ready is in force, because
+    // the hold-off's own reset, a CRST edge and gate-ON all pull the anode down through the same
+    // NMOS. A photon is judged against the ready scheduled when it lands, so one before a CRST
+    // edge or in gate-OFF never opens the window of the ready that the edge brings.
     task automatic schedule_ready(real when);
         real fall;
         ready_tag++;
         ready_time = when;
+        hold_from = when - rearm_to_ready;
         fall = when + out_fall;
         if (fall < onset_time + onset_to_out + OUT_MINIMUM)
             fall = onset_time + onset_to_out + OUT_MINIMUM;
@@ -313,13 +345,21 @@ module pixel #(
         if (fall_after_ready <= 0) fall_due <= #(fall - $realtime) ready_tag;
     endtask
 
-    task automatic start_cycle(bit avalanche);
+    // The hold-off's starving node recharges after each cycle, so a cycle that starts soon after
+    // the previous ready runs longer. A held cycle's own extension already holds that part.
+    function automatic real recovery(real gap);
+        if (gap_extension == 0) return 0;
+        return gap_extension * $exp(-gap / gap_decay);
+    endfunction
+
+    task automatic start_cycle(bit avalanche, real extension);
         busy = 1;
         detected = 0;
         request = 0;
+        held = 0;
         cycle_tag++;
         onset_time = $realtime;
-        natural_ready = $realtime + dead_time(vcon);
+        natural_ready = $realtime + extension + dead_time(vcon);
         if (avalanche) begin
             onset <= 1'b1;
             onset <= #(ONSET_WIDTH) 1'b0;
@@ -328,10 +368,12 @@ module pixel #(
     endtask
 
     task automatic avalanche;
-        if (gate === 1'b1 && !busy) begin
-            start_cycle(1);
+        if (gate !== 1'b1) return;
+        if (!busy) begin
+            start_cycle(1, recovery($realtime - last_ready));
             schedule_ready(natural_ready);
-        end
+        end else if (rearm_to_ready > 0 && $realtime >= hold_from)
+            held = 1;
     endtask
 
     // Each detection is decided as DET rises, so a pulse that has started runs to its reset.
@@ -344,17 +386,24 @@ module pixel #(
     always @(fall_due)
         if (fall_due == ready_tag) out = 0;
 
+    // A held avalanche shows as the reset lets go and starts a cycle that the fight with the
+    // reset has lengthened.
     always @(ready_due)
         if (ready_due == ready_tag && gate === 1'b1) begin
             busy = 0;
             detected = 0;
             request = 0;
+            last_ready = $realtime;
             if (fall_after_ready > 0) out <= #(fall_after_ready) 1'b0;
+            if (held) begin
+                start_cycle(1, held_extension);
+                schedule_ready(natural_ready);
+            end
         end
 
     // GATE
-    // A gate-OFF forces the quench, so an idle pixel starts a cycle with no pulse, and a
-    // cycle in progress waits for gate-ON with OUT held.
+    // A gate-OFF forces the quench, so an idle pixel starts a cycle with no pulse, a cycle in
+    // progress waits for gate-ON with OUT held, and a held avalanche is quenched.
     always @(gate) if (loaded) begin
         if (gate === 1'b1) begin
             gate_rise_time = $realtime;
@@ -365,7 +414,8 @@ module pixel #(
                     schedule_ready(natural_ready);
             end
         end else begin
-            if (!busy) start_cycle(0);
+            if (!busy) start_cycle(0, 0);
+            held = 0;
             ready_tag++;
         end
     end

@@ -13,8 +13,8 @@ module table_tb;
     logic out, onset;
 
     pixel #(.TABLE(`TABLE), .CORNER(`CORNER)) dut (
-        .gate(1'b1), .crst(1'b0), .vcon(0.6), .photon_rate(1.0), .pdp(0.5), .dcr(0.0),
-        .out(out), .onset(onset)
+        .gate(1'b1), .crst(1'b0), .photon(1'b0), .vcon(0.6), .photon_rate(1.0), .pdp(0.5),
+        .dcr(0.0), .out(out), .onset(onset)
     );
 
     initial begin

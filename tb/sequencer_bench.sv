@@ -32,7 +32,7 @@ module sequencer_bench;
     sequencer sequencer (.clk, .rst_n, .mode, .width, .phase, .gate, .crst);
 
     pixel #(.TABLE(`PIXEL_TABLE), .CORNER("tt"), .SEED(1)) pixel (
-        .gate, .crst, .vcon, .photon_rate, .pdp, .dcr, .out, .onset
+        .gate, .crst, .photon(1'b0), .vcon, .photon_rate, .pdp, .dcr, .out, .onset
     );
 
     // FAILURE LOG

@@ -1,3 +1,4 @@
+import math
 import random
 import sys
 import tempfile
@@ -58,11 +59,54 @@ class MeasureTest(unittest.TestCase):
             times.append(now)
         self.assertAlmostEqual(events.dead_time(times, 0.5), 8.0, delta=0.2)
 
+    def test_dead_time_with_held_cycles_known_answer(self):
+        # with a window of ln 2 at rate 1, half the cycles are held and run 0.4 ns longer, so
+        # the mean interval is 10 + 0.5 * 0.4 + 0.5 * 1
+        times = [index * 10.7 for index in range(30)]
+        self.assertAlmostEqual(events.dead_time(times, 1.0, math.log(2), 0.4), 10.0)
+        self.assertAlmostEqual(events.dead_time(times, 1.0), 9.7)
+
+    def test_dead_time_of_a_counter_with_held_cycles(self):
+        generator = random.Random(5)
+        dead, window, extension, rate = 8.0, 0.6, 0.5, 0.4
+        times, ready = [], 0.0
+        for _ in range(20001):
+            arrival = ready - window + generator.expovariate(rate)
+            onset = ready if arrival < ready else arrival
+            times.append(onset)
+            ready = onset + dead + (extension if arrival < ready else 0.0)
+        self.assertAlmostEqual(events.dead_time(times, rate, window, extension), dead, delta=0.05)
+
+    def test_dead_time_with_gap_extension_known_answer(self):
+        # at rate 1 and a decay of 1 ns the mean addition is half of 0.6 ns, so with no window
+        # the mean interval is 10 + 1 + 0.3
+        times = [index * 11.3 for index in range(30)]
+        self.assertAlmostEqual(events.dead_time(times, 1.0, 0.0, 0.0, 0.6, 1.0), 10.0)
+
+    def test_dead_time_of_a_counter_with_held_cycles_and_gaps(self):
+        generator = random.Random(9)
+        dead, window, extension, gap_extension, gap_decay, rate = 8.0, 0.6, 0.5, 0.4, 2.0, 0.4
+        times, ready = [], 0.0
+        for _ in range(20001):
+            arrival = ready - window + generator.expovariate(rate)
+            if arrival < ready:
+                onset, added = ready, extension
+            else:
+                onset, added = arrival, gap_extension * math.exp(-(arrival - ready) / gap_decay)
+            times.append(onset)
+            ready = onset + dead + added
+        self.assertAlmostEqual(events.dead_time(times, rate, window, extension, gap_extension,
+                                                gap_decay), dead, delta=0.05)
+
     def test_dead_time_needs_intervals_and_a_rate(self):
         with self.assertRaises(events.EventError):
             events.dead_time([1.0, 2.0, 3.0], 1.0)
         with self.assertRaises(events.EventError):
             events.dead_time([float(index) for index in range(50)], 0.0)
+        with self.assertRaises(events.EventError):
+            events.dead_time([float(index) for index in range(50)], 1.0, -0.5, 0.3)
+        with self.assertRaises(events.EventError):
+            events.dead_time([float(index) for index in range(50)], 1.0, 0.5, 0.3, -0.2, 1.0)
 
     def test_count_rate(self):
         self.assertAlmostEqual(events.count_rate([1.0] * 75, 2000.0), 0.0375)

@@ -16,7 +16,9 @@ VCON = [0.2, 0.4, 0.5, 0.7, 0.8, 1.0]
 def row(**values):
     base = {"corner": "tt", "vdd": 1.8, "temp": 27.0, "n": 4.5, "vt": 0.71, "k_ns": 35.0,
             "t_fixed_ns": 2.6, "onset_to_det_ns": 0.67, "onset_to_out_ns": 0.79,
-            "out_fall_ns": 0.17, "crst_to_ready_ns": 1.24, "gate_to_ready_ns": 1.3}
+            "out_fall_ns": 0.17, "crst_to_ready_ns": 1.24, "gate_to_ready_ns": 1.3,
+            "rearm_to_ready_ns": 0.5, "held_extension_ns": 0.3, "gap_extension_ns": 0.26,
+            "gap_decay_ns": 1.9}
     base.update(values)
     return base
 
@@ -94,24 +96,33 @@ class TableTest(unittest.TestCase):
     def test_round_trip(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "table.csv"
-            deadtime.write_table(path, [row(), row(corner="ff_hot", out_fall_ns=-0.05)],
+            deadtime.write_table(path, [row(), row(corner="ff_hot", out_fall_ns=-0.05,
+                                                   held_extension_ns=-0.1)],
                                  "Written by a test")
             self.assertEqual(path.read_text().splitlines()[0], "# Written by a test")
             rows = deadtime.read_table(path)
         self.assertEqual(list(rows), ["tt", "ff_hot"])
         self.assertAlmostEqual(rows["tt"]["k_ns"], 35.0)
         self.assertAlmostEqual(rows["ff_hot"]["out_fall_ns"], -0.05)
+        self.assertAlmostEqual(rows["tt"]["rearm_to_ready_ns"], 0.5)
+        self.assertAlmostEqual(rows["ff_hot"]["held_extension_ns"], -0.1)
 
     def test_good_case(self):
         rows = deadtime.read_table(CASES / "model_table_good.csv")
         self.assertAlmostEqual(rows["tt"]["gate_to_ready_ns"], 1.30)
+        self.assertAlmostEqual(rows["tt"]["rearm_to_ready_ns"], 0.497)
+        self.assertAlmostEqual(rows["tt"]["held_extension_ns"], 0.309)
+        self.assertAlmostEqual(rows["tt"]["gap_extension_ns"], 0.257)
+        self.assertAlmostEqual(rows["tt"]["gap_decay_ns"], 1.86)
 
     def test_missing_corner_case(self):
         self.assertNotIn("tt", deadtime.read_table(CASES / "model_table_missing_corner.csv"))
 
     def test_garbled_cases_fail(self):
         for name in ("missing_column", "bad_number", "unit_suffix", "nan", "negative_time",
-                     "short_row", "repeated_corner", "empty", "absent"):
+                     "short_row", "repeated_corner", "empty", "absent", "missing_window",
+                     "negative_window", "bad_extension", "short_held_cycle", "negative_gap",
+                     "gap_without_decay"):
             with self.subTest(name=name), self.assertRaises(deadtime.TableError):
                 deadtime.read_table(CASES / f"model_table_{name}.csv")
 
