@@ -79,16 +79,18 @@ def run_decks(jobs, limit):
                 process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent,
                                            env=environment, stdout=handle,
                                            stderr=subprocess.STDOUT)
-            running.append((process, log, records))
+            running.append((process, log, records, time.monotonic()))
         finished = next((run for run in running if run[0].poll() is not None), None)
         if finished is None:
             time.sleep(0.2)
             continue
         running.remove(finished)
+        process, log, records, start = finished
+        print(f"{log.parent.name}/{log.stem}: {time.monotonic() - start:.0f} s")
         try:
-            check_run(*finished)
+            check_run(process, log, records)
         except BenchError:
-            for process, _, _ in running:
+            for process, _, _, _ in running:
                 process.kill()
                 process.wait()
             raise
