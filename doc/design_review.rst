@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by readers who had no part in it and who were given only
 the requirements and the plan. Findings R1 to R10 came from the first review, S1 to S5 from a second
 reading of the plan, and L1 to L6 from a review of the first circuit, run at all four corners on the
-schematic, and of the updated plan. Each row gives the failing case, its severity, the fix or the reason for none, and
+schematic, and of the updated plan, and M1 and M2 from a review of the counting model against
+seeded Poisson trains through the extracted pixel. Each row gives the failing case, its severity, the fix or the reason for none, and
 the bench or test of this project that covers it. Where the covering part is not built yet, the row
 says so and the part stands in ``signoff/pending``.
 
@@ -187,3 +188,25 @@ says so and the part stands in ``signoff/pending``.
        GATE and CRST with the Icarus trace.
      - ``rtl/spice_netlist.py`` and its tests, the clocked and gated benches at every corner with
        the netlist, and the sequencer_spice bench (row sequencer_spice) at typical.
+   * - M1
+     - Below saturation the pixel counts more than the model. On seeded Poisson trains at VCON
+       0.2 V the counting dead time is 4.42, 4.77 and 5.00 ns at 0.3, 1 and 4 photons per ns at
+       typical against the model's 4.99 ns, because a photon that lands once the reset has pulled
+       the anode 0.105 V below VEX is held and counted at the release.
+     - high
+     - The model holds a photon that lands within ``rearm_to_ready_ns`` of ready and gives its
+       pulse as the reset lets go. The model bench measures that window at each corner, and the
+       model takes arrivals from an input, so that the model and the transistors see one train.
+     - The counting bench (row model_counts) at every corner, and ``model/held_tb.sv`` in
+       ``make model-test``.
+   * - M2
+     - A held avalanche fights the reset, so with M1's fix alone the model counts up to 6.3% fast
+       at 4 photons per ns.
+     - medium
+     - A held cycle ends ``held_extension_ns`` after ready plus the dead time, measured by the
+       model bench with a photon just after re-arming. The counting records showed that any cycle
+       that starts soon after ready runs longer as well, so the model also adds
+       ``gap_extension_ns`` times exp(-gap / ``gap_decay_ns``) (Design failures, "Model
+       overcounted cycles that start soon after ready").
+     - The counting bench (row model_counts) at every corner, and ``model/held_tb.sv`` in
+       ``make model-test``.

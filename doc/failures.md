@@ -90,3 +90,6 @@ With the starving gate on VSS, the model bench at every corner exited on its own
 
 ## Model bench too slow for CI
 The first model bench ran nine pixels for 3 us in one deck, about 6 minutes a corner, and the hold-off fault reruns it at every corner in turn. The 0.8 V and 1.0 V pixels now run for 3 us in a deck of their own, beside the other seven, whose deck stops at 500 ns, which brought the bench to about 2 minutes a corner.
+
+## Model overcounted cycles that start soon after ready
+Once the model held photons in the re-armed window, the counting bench at ss_cold gave 113 model pulses against 108 from the transistors at 1 photon/ns (+4.6%, against the 3% row), and +1.9% at tt and +2.0% at ss_hot, on the extracted layout. Labelled by reading the records cycle by cycle, the extra counts all followed cycles that had started soon after the previous ready, which ran longer than the single-photon dead time. At tt a cycle that starts 0.05 ns after ready lasts 5.27 ns, one 1 ns after ready 5.15 ns and one 5 ns after ready 5.02 ns, against 4.99 ns from idle (7.62, 7.45 and 7.23 against 7.19 ns at ss_cold). The hold-off's starving node has not recharged to VDD by then (1.70 V when DET rose 0.6 ns after a release at tt, against 1.80 V from idle), so the timing capacitor starts its ramp with less charge. VCON's 10 kOhm source is not the cause, since the same train with VCON driven through 1 Ohm gave cycles at least as long. The model now adds gap_extension_ns times exp(-gap / gap_decay_ns) to a cycle that starts a gap after the previous ready, and the model bench measures both from a second photon 0.1 ns and 2 ns after ready. The counting bench at ss_cold then gave 109 against 108 (+0.9%).

@@ -25,19 +25,19 @@ Counts per bit, with the mean and variance of the model against the reference's 
 
 | Mode | Bit (ns) | Bit value | Bits | Mean | Variance | Reference mean | Reference variance | Reference |
 |---|---|---|---|---|---|---|---|---|
-| free-running | 15 | 1 | 5061 | 0.8672 | 0.2990 | 0.7960 | 0.1624 | (5), unbroken run |
-| free-running | 15 | 0 | 4939 | 0.0014 | 0.0014 | 0.0015 | 0.0015 | (5), unbroken run |
-| clock-driven | 15 | 1 | 5061 | 0.9071 | 0.2882 | 0.9273 | 0.2887 | (2), whole bit |
-| clock-driven | 15 | 0 | 4939 | 0.0014 | 0.0014 | 0.0015 | 0.0015 | (2), whole bit |
-| free-running | 5 | 1 | 5061 | 0.3296 | 0.2210 | 0.2653 | 0.1949 | (5), unbroken run |
-| free-running | 5 | 0 | 4939 | 0.0002 | 0.0002 | 0.0005 | 0.0005 | (5), unbroken run |
-| time-gated | 5 | 1 | 5026 | 0.2738 | 0.1989 | 0.2753 | 0.1995 | (2), 2.85 ns window |
-| time-gated | 5 | 0 | 4974 | 0.0004 | 0.0004 | 0.0003 | 0.0003 | (2), 2.85 ns window |
+| free-running | 15 | 1 | 5061 | 0.8854 | 0.3130 | 0.7960 | 0.1624 | (5), unbroken run |
+| free-running | 15 | 0 | 4939 | 0.0016 | 0.0016 | 0.0015 | 0.0015 | (5), unbroken run |
+| clock-driven | 15 | 1 | 5061 | 0.9289 | 0.3076 | 0.9273 | 0.2887 | (2), whole bit |
+| clock-driven | 15 | 0 | 4939 | 0.0016 | 0.0016 | 0.0015 | 0.0015 | (2), whole bit |
+| free-running | 5 | 1 | 5061 | 0.3351 | 0.2229 | 0.2653 | 0.1949 | (5), unbroken run |
+| free-running | 5 | 0 | 4939 | 0.0004 | 0.0004 | 0.0005 | 0.0005 | (5), unbroken run |
+| time-gated | 5 | 1 | 5026 | 0.3164 | 0.2163 | 0.3149 | 0.2157 | (2), 3.34 ns window |
+| time-gated | 5 | 0 | 4974 | 0.0006 | 0.0006 | 0.0003 | 0.0003 | (2), 3.34 ns window |
 
-- Clock-driven counts more 1s per bit than free-running at 15 ns (0.907 against 0.867), as the reference finds, because no cycle runs on into the next bit.
-- Clock-driven stays 2% under (2), because a cycle that spans the bit start ends 1.24 ns after the CRST edge (`crst_to_ready_ns`), not at the edge.
+- Clock-driven counts more 1s per bit than free-running at 15 ns (0.929 against 0.885), as the reference finds, because no cycle runs on into the next bit.
+- Clock-driven agrees with (2) within 0.2%. A cycle that spans the bit start ends 1.24 ns after the CRST edge (`crst_to_ready_ns`), not at the edge, which loses counts, and a photon in the 0.50 ns before that ready (`rearm_to_ready_ns`) is held and counted at it, which wins them back.
 - Free-running counts more than (5) after a 0, since such a 1 starts on a ready pixel. The variance grows for the same reason, because the count of a 1 then depends on the bit before it.
-- Time-gated agrees with (2) within 0.6% once the window is cut to the span in which a count can happen. The pixel is ready 1.48 ns after gate-ON (`gate_to_ready_ns`), and an avalanche gives a pulse only if DET rises before GATE falls, 0.67 ns after its onset (`onset_to_det_ns`). That leaves 2.85 ns of the 5 ns bit.
+- Time-gated agrees with (2) within 0.5% once the window is cut to the span in which a count can happen. The pixel is ready 1.48 ns after gate-ON (`gate_to_ready_ns`), a photon in the 0.50 ns before that is held and counted at it (`rearm_to_ready_ns`), and an avalanche gives a pulse only if DET rises before GATE falls, 0.67 ns after its onset (`onset_to_det_ns`). That leaves 3.34 ns of the 5 ns bit.
 
 ## Running it
 
