@@ -190,23 +190,27 @@ says so and the part stands in ``signoff/pending``.
      - ``rtl/spice_netlist.py`` and its tests, the clocked and gated benches at every corner with
        the netlist, and the sequencer_spice bench (row sequencer_spice) at typical.
    * - M1
-     - Below saturation the model counted up to 7% fewer pulses than the extracted pixel on the same
-       Poisson train, because a photon that lands after the anode has re-armed, but before the
-       reset lets go, is held and counted at the release instead of being lost.
+     - Below saturation the pixel counts more than the model. On seeded Poisson trains at VCON
+       0.2 V the counting dead time is 4.42, 4.77 and 5.00 ns at 0.3, 1 and 4 photons per ns at
+       typical against the model's 4.99 ns, because a photon that lands once the reset has pulled
+       the anode 0.105 V below VEX is held and counted at the release.
      - high
-     - The model holds a photon that arrives between re-armed and ready and gives its pulse at the
-       release. Its table gains the re-armed-to-ready time of each corner, and it takes arrivals
-       from an input as well as from its own generator.
-     - The counting bench (project row model_counts, within 3%, every corner), which runs one
-       seeded train at 0.3, 1 and 4 photons/ns through the extracted pixel and the model. The
-       held-window case of the model's own checks (``make model-test``).
+     - The model holds a photon that lands within ``rearm_to_ready_ns`` of ready and gives its
+       pulse as the reset lets go. The model bench measures that window at each corner, and the
+       model takes arrivals from an input, so that the model and the transistors see one train.
+     - The counting bench (row model_counts) at every corner, and ``model/held_tb.sv`` in
+       ``make model-test``.
    * - M2
-     - A held avalanche fights the reset, so its own cycle ends later than ready plus the dead time,
-       and the fix of M1 alone overcounts at 4 photons/ns.
+     - A held avalanche fights the reset, so with M1's fix alone the model counts up to 6.3% fast
+       at 4 photons per ns.
      - medium
-     - A held cycle ends at ready plus a held-cycle extension plus the dead time. The model bench
-       measures the extension at each corner with a photon just after re-armed.
-     - The counting bench at 4 photons/ns (row model_counts), every corner.
+     - A held cycle ends ``held_extension_ns`` after ready plus the dead time, measured by the
+       model bench with a photon just after re-arming. The counting records showed that any cycle
+       that starts soon after ready runs longer as well, so the model also adds
+       ``gap_extension_ns`` times exp(-gap / ``gap_decay_ns``) (Design failures, "Model
+       overcounted cycles that start soon after ready").
+     - The counting bench (row model_counts) at every corner, and ``model/held_tb.sv`` in
+       ``make model-test``.
    * - M3
      - Cutting the hold-off as far as the first margin plan asked would take the ratio of the
        dead times at VCON 1.0 V and 0.2 V under 3 at ff_hot.
