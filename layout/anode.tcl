@@ -30,11 +30,11 @@ namespace eval anode {
         resetdrv.XMNRSTB2       {nfet_01v8      2    0.15 1}
         resetdrv.XMPRSTXB       {pfet_g5v0d10v5 2    0.5  1}
         resetdrv.XMPRSTXB2      {pfet_g5v0d10v5 2    0.5  1}
-        resetdrv.XMPRSTX        {pfet_g5v0d10v5 4    0.5  2}
-        resetdrv.XMPRSTX2       {pfet_g5v0d10v5 4    0.5  2}
-        resetdrv.XMNRSTXB       {nfet_g5v0d10v5 3    0.5  1}
+        resetdrv.XMPRSTX        {pfet_g5v0d10v5 5    0.5  2}
+        resetdrv.XMPRSTX2       {pfet_g5v0d10v5 5    0.5  2}
+        resetdrv.XMNRSTXB       {nfet_g5v0d10v5 3.5  0.5  1}
         resetdrv.XMNRSTX        {nfet_g5v0d10v5 12   0.5  4}
-        resetdrv.XMNRSTPRESET   {nfet_g5v0d10v5 2    0.5  1}
+        resetdrv.XMNRSTPRESET   {nfet_g5v0d10v5 3    0.5  1}
         resetdrv.XMNRESET       {nfet_g5v0d10v5 12   0.5  4}
         resetdrv.XMPGOFFB       {pfet_01v8      0.84 0.15 1}
         resetdrv.XMNGOFFB       {nfet_01v8      0.42 0.15 1}

@@ -11,7 +11,7 @@ namespace eval logic {
         XMstarve     pfet_01v8_lvt  2     4     1
         XMcharge     pfet_01v8_lvt  4     0.35  2
         XMdischarge  nfet_01v8      3     0.15  2
-        XMrampp      pfet_01v8_lvt  6     0.35  3
+        XMrampp      pfet_01v8_lvt  5.25  0.35  3
         XMrampn      nfet_01v8      1     0.5   1
         XMholdp      pfet_01v8      4     0.15  2
         XMholdp2     pfet_01v8      4     0.15  2
@@ -73,7 +73,7 @@ namespace eval logic {
         XMdetln      nfet_01v8      0.84  0.15  1
     }
     variable capacitors {
-        XCtimer  {w 3 l 3}
+        XCtimer  {w 2 l 2.5}
         XCvcon   {w 10 l 10}
     }
 

@@ -40,22 +40,24 @@ C {devices/lab_pin.sym} 520 120 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 520 90 0 1 {name=l19 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 520 150 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {empties timer within 0.1 ns} 570 110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=Ctimer model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=Ctimer model=cap_mim_m3_1 W=2 L=2.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 270 0 1 {name=l21 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 500 330 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {20 fF plus the detector gates, 2.5 ns at tt with VCON 0.2 V} 570 290 0 0 0.2 0.2 {}
+T {smallest the layout draws, 2.4 ns at tt with VCON 0.2 V} 570 290 0 0 0.2 0.2 {}
+T {and no less than 2 ns at ff_hot, which keeps the ratio} 570 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 480 0 0 {name=Cvcon model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 450 0 1 {name=l23 sig_type=std_logic lab=VCON}
 C {devices/lab_pin.sym} 500 510 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {200 fF holds VCON, fed through 10 kOhm, against the kick from starve} 570 470 0 0 0.2 0.2 {}
 T {RAMP DETECTOR} 1140 -220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=Mrampp W=6 L=0.35 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -100 0 0 {name=Mrampp W=5.25 L=0.35 nf=1 mult=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l25 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 1220 -100 0 1 {name=l26 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l28 sig_type=std_logic lab=timerb}
 T {Strong lvt pull-up puts the trip near VDD less its threshold.} 1270 -110 0 0 0.2 0.2 {}
 T {Slow corners then trip lower, which halves the hold-off spread.} 1270 -80 0 0 0.2 0.2 {}
+T {Its gate loads the timer, so W is held to 5.25.} 1270 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=Mrampn W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1180 100 0 0 {name=l29 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 1220 100 0 1 {name=l30 sig_type=std_logic lab=VSS}

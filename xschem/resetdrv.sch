@@ -28,12 +28,12 @@ C {devices/lab_pin.sym} 380 -190 0 0 {name=l9 sig_type=std_logic lab=rstx}
 C {devices/lab_pin.sym} 420 -190 0 1 {name=l10 sig_type=std_logic lab=VEX}
 C {devices/lab_pin.sym} 420 -220 0 1 {name=l11 sig_type=std_logic lab=rstxbup}
 C {devices/lab_pin.sym} 420 -160 0 1 {name=l12 sig_type=std_logic lab=rstxb}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -190 0 0 {name=MPRSTX W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 -190 0 0 {name=MPRSTX W=5 L=0.5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 680 -190 0 0 {name=l13 sig_type=std_logic lab=rstxb}
 C {devices/lab_pin.sym} 720 -190 0 1 {name=l14 sig_type=std_logic lab=VEX}
 C {devices/lab_pin.sym} 720 -220 0 1 {name=l15 sig_type=std_logic lab=rstxup}
 C {devices/lab_pin.sym} 720 -160 0 1 {name=l16 sig_type=std_logic lab=rstx}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -70 0 0 {name=MNRSTXB W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -70 0 0 {name=MNRSTXB W=3.5 L=0.5 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 380 -70 0 0 {name=l17 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l19 sig_type=std_logic lab=rstxb}
@@ -44,12 +44,12 @@ C {devices/lab_pin.sym} 680 -70 0 0 {name=l21 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l23 sig_type=std_logic lab=rstx}
 C {devices/lab_pin.sym} 720 -40 0 1 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -70 0 0 {name=MNRSTPRESET W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1000 -70 0 0 {name=MNRSTPRESET W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 980 -70 0 0 {name=l25 sig_type=std_logic lab=NOVDD}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=l27 sig_type=std_logic lab=rstx}
 C {devices/lab_pin.sym} 1020 -40 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {clears the latch while VDD is missing} 1110 -90 0 0 0.25 0.25 {}
+T {clears the latch while VDD is missing, W 3 against the W 5 pair} 1110 -90 0 0 0.25 0.25 {}
 T {RESET NMOS} 1840 -240 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 80 0 0 {name=MNRESET W=12 L=0.5 nf=2 mult=1 ad=1.74 as=3.48 pd=12.58 ps=25.16 nrd=0.0242 nrs=0.0242 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 80 0 0 {name=l61 sig_type=std_logic lab=rstx}
@@ -181,13 +181,14 @@ C {devices/lab_pin.sym} 2680 -160 0 0 {name=l1008 sig_type=std_logic lab=RST}
 C {devices/lab_pin.sym} 2720 -160 0 1 {name=l1009 sig_type=std_logic lab=VEX}
 C {devices/lab_pin.sym} 2720 -190 0 1 {name=l1010 sig_type=std_logic lab=VEX}
 C {devices/lab_pin.sym} 2720 -130 0 1 {name=l1011 sig_type=std_logic lab=rstxbup}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -40 0 0 {name=MPRSTX2 W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2700 -40 0 0 {name=MPRSTX2 W=5 L=0.5 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2680 -40 0 0 {name=l1012 sig_type=std_logic lab=rstb}
 C {devices/lab_pin.sym} 2720 -40 0 1 {name=l1013 sig_type=std_logic lab=VEX}
 C {devices/lab_pin.sym} 2720 -70 0 1 {name=l1014 sig_type=std_logic lab=VEX}
 C {devices/lab_pin.sym} 2720 -10 0 1 {name=l1015 sig_type=std_logic lab=rstxup}
 T {input-gated pull-ups: each NMOS fights a starved PMOS} 2810 -180 0 0 0.25 0.25 {}
-T {drives the reset NMOS gate directly} 810 -210 0 0 0.25 0.25 {}
+T {drives the reset NMOS gate directly, W 5 for a fast rise} 810 -210 0 0 0.25 0.25 {}
+T {wider, the VDD-absent preset flips the latch too slowly at ff_hot} 810 -240 0 0 0.25 0.25 {}
 C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=rstx}
 C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=goffx}
 C {devices/iopin.sym} -400 130 0 0 {name=p12 lab=rstxb}
