@@ -90,3 +90,9 @@ With the starving gate on VSS, the model bench at every corner exited on its own
 
 ## Model bench too slow for CI
 The first model bench ran nine pixels for 3 us in one deck, about 6 minutes a corner, and the hold-off fault reruns it at every corner in turn. The 0.8 V and 1.0 V pixels now run for 3 us in a deck of their own, beside the other seven, whose deck stops at 500 ns, which brought the bench to about 2 minutes a corner.
+
+## Dead-time margin sizes the layout scripts could not draw
+To open a margin on the dead time (at most 4.5 ns at tt and 7.0 ns at every corner, with the VCON ratio at least 3.3), the first sizes were a 2 x 2 um timing MIM, the RST shifter's pull-up pair at W 8, its input NMOS at W 6, its release NMOS at W 18 and the RST driver's PMOS pair at W 5. On the schematic they gave 3.22, 4.37, 4.99 and 2.86 ns at tt, ss_cold, ss_hot and ff_hot, and a ratio of 3.72 at ff_hot, but the layout scripts could not draw them. A timing MIM shorter than 2.5 um leaves a metal4 notch under 0.3 um beside its top-plate strap, and the MIM generator draws nothing narrower than 2 um. The anode NMOS row fails DRC and LVS with the shifter's input NMOS over 3.5 um or its release NMOS over 14 um, and the PMOS row with shifter fingers over 3.5 um. The logic rows fail DRC with the RST driver's PMOS at 3.5 um or more. The sizes were brought back to what the scripts draw (a 2 x 2.5 um MIM, the input NMOS at 3.5 um, the release NMOS at 14 um and the pull-up pair at 7 um), and the timer was cut further through the ramp detector's pull-up (W 6 to 5.25 um), whose gate is a large part of the timer's load.
+
+## Shifter pull-ups held off the start-up preset
+With the RST shifter's pull-up pair at W 7 (extracted: 4.18, 5.95, 6.50 and 3.58 ns at tt, ss_cold, ss_hot and ff_hot, ratio 3.49 at ff_hot), the startup bench withheld its figure at ss_cold and ss_hot. With VEX up, VDD missing and the RST latch started set, the 2 um VDD-absent preset fought the pair and held rstx near 0.9 V at ss_cold, so the reset NMOS pulled the anode 0.18 V below VEX until the latch flipped, and VEX averaged 17.4 and 14.2 uA over the first 10 ns (limit 10 uA). The same deck cut to 12 ns at ff_hot showed the latch never flipping, with VEX at 318 uA. The pair is now W 5 and the preset W 3, and the release NMOS is back at 12 um, which the weaker pair no longer needs. VEX then averages 8.8 uA at ff_hot, its worst corner, and the dead time gives up 0.04 ns at tt.
