@@ -108,3 +108,9 @@ With the NMOS row 3.1 um longer, the anode side's VSS exit, which followed the g
 
 ## Model overcounted cycles that start soon after ready
 Once the model held photons in the re-armed window, the counting bench at ss_cold gave 113 model pulses against 108 from the transistors at 1 photon/ns (+4.6%, against the 3% row), and +1.9% at tt and +2.0% at ss_hot, on the extracted layout. Labelled by reading the records cycle by cycle, the extra counts all followed cycles that had started soon after the previous ready, which ran longer than the single-photon dead time. At tt a cycle that starts 0.05 ns after ready lasts 5.27 ns, one 1 ns after ready 5.15 ns and one 5 ns after ready 5.02 ns, against 4.99 ns from idle (7.62, 7.45 and 7.23 against 7.19 ns at ss_cold). The hold-off's starving node has not recharged to VDD by then (1.70 V when DET rose 0.6 ns after a release at tt, against 1.80 V from idle), so the timing capacitor starts its ramp with less charge. VCON's 10 kOhm source is not the cause, since the same train with VCON driven through 1 Ohm gave cycles at least as long. The model now adds gap_extension_ns times exp(-gap / gap_decay_ns) to a cycle that starts a gap after the previous ready, and the model bench measures both from a second photon 0.1 ns and 2 ns after ready. The counting bench at ss_cold then gave 109 against 108 (+0.9%).
+
+## Dead-time margin sizes the layout scripts could not draw
+To open a margin on the dead time (at most 4.5 ns at tt and 7.0 ns at every corner, with the VCON ratio at least 3.3), the first sizes were a 2 x 2 um timing MIM, the RST shifter's pull-up pair at W 8, its input NMOS at W 6, its release NMOS at W 18 and the RST driver's PMOS pair at W 5. On the schematic they gave 3.22, 4.37, 4.99 and 2.86 ns at tt, ss_cold, ss_hot and ff_hot, and a ratio of 3.72 at ff_hot, but the layout scripts could not draw them. A timing MIM shorter than 2.5 um leaves a metal4 notch under 0.3 um beside its top-plate strap, and the MIM generator draws nothing narrower than 2 um. The anode NMOS row fails DRC and LVS with the shifter's input NMOS over 3.5 um or its release NMOS over 14 um, and the PMOS row with shifter fingers over 3.5 um. The logic rows fail DRC with the RST driver's PMOS at 3.5 um or more. The sizes were brought back to what the scripts draw (a 2 x 2.5 um MIM, the input NMOS at 3.5 um, the release NMOS at 14 um and the pull-up pair at 7 um), and the timer was cut further through the ramp detector's pull-up (W 6 to 5.25 um), whose gate is a large part of the timer's load.
+
+## Shifter pull-ups held off the start-up preset
+With the RST shifter's pull-up pair at W 7 (extracted: 4.18, 5.95, 6.50 and 3.58 ns at tt, ss_cold, ss_hot and ff_hot, ratio 3.49 at ff_hot), the startup bench withheld its figure at ss_cold and ss_hot. With VEX up, VDD missing and the RST latch started set, the 2 um VDD-absent preset fought the pair and held rstx near 0.9 V at ss_cold, so the reset NMOS pulled the anode 0.18 V below VEX until the latch flipped, and VEX averaged 17.4 and 14.2 uA over the first 10 ns (limit 10 uA). The same deck cut to 12 ns at ff_hot showed the latch never flipping, with VEX at 318 uA. The pair is now W 5 and the preset W 3, and the release NMOS is back at 12 um, which the weaker pair no longer needs. VEX then averages 8.8 uA at ff_hot, its worst corner, and the dead time gives up 0.04 ns at tt.
