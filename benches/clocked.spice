@@ -21,7 +21,10 @@ xpix ph vcon_src clk_src rstn_src 0 vdd 0 0 0 0 vdd vex hv vddload pixel_sequenc
 .csparam tstop_run={tstop}
 .control
 set num_threads=1
-tran 1p $&tstop_run 0 20p
+* The routed sequencer's kit cells make every step costly, so the step is capped at 100 ps
+* here, not 20 ps. Photon and clock edges are breakpoints of their sources; against a 20 ps
+* cap at ss_hot the counts were the same.
+tran 1p $&tstop_run 0 100p
 
 let out = v(xpix.out)
 let iav = i(v.xpix.xspad.vbranch)

@@ -61,7 +61,10 @@ alterparam t_boundary = $&start
 alterparam boundary = 1
 alterparam case_delay = $&delay
 reset
-tran 1p $&tstop_run 0 20p
+* The routed sequencer's kit cells make every step costly, so the step is capped at 100 ps
+* here, not 20 ps. Photon and clock edges are breakpoints of their sources; against a 20 ps
+* cap at ss_hot the counts were the same and the printed times moved by 3 ps at most.
+tran 1p $&tstop_run 0 100p
 
 * The vectors of the first run stay in its own plot.
 let released_level = 0.2 * v(vex)[0]

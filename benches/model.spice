@@ -6,8 +6,9 @@
 * STIMULUS
 * Pixels 1 to 4 are the fit points up to 0.7 V and pixel 7 the held-out point at 0.6 V. The fit
 * points at 0.8 and 1.0 V (pixels 5 and 6) run to 3 us in benches/model_slow.spice beside this
-* deck. Pixel 8, at 1.0 V, gets a CRST edge 1.5 ns after its photon, once DET is high at every
-* corner and well inside its hold-off. Pixel 9 has GATE low from 5 to 30 ns, long past its
+* deck. Pixel 8, at 1.0 V, gets a CRST edge 1.3 ns after its photon, once DET is high at every
+* corner, early enough in its hold-off that the edge still ends a hold-off whose starving gate
+* no longer follows VCON. Pixel 9 has GATE low from 5 to 30 ns, long past its
 * hold-off, with no photon.
 vgate gate_src 0 {vdd}
 vcrst crst_src 0 0
@@ -19,7 +20,7 @@ vvcon3 vcon3 0 0.5
 vvcon4 vcon4 0 0.7
 vvcon6 vcon6 0 1.0
 vvcon7 vcon7 0 0.6
-vcrst8 crst8_src 0 pulse(0 {vdd} 6.5n 100p 100p 4n 1)
+vcrst8 crst8_src 0 pulse(0 {vdd} 6.3n 100p 100p 4n 1)
 vgate9 gate9_src 0 pwl(0 {vdd} 5n {vdd} 5.1n 0 30n 0 30.1n {vdd})
 
 xpix1 ph vcon1 gate_src crst_src vdd vex hv vddload pixel

@@ -37,6 +37,7 @@ namespace eval anode {
         resetdrv.XMNRSTXB       {nfet_g5v0d10v5 3.5  0.5  1}
         resetdrv.XMNRSTX        {nfet_g5v0d10v5 12   0.5  4}
         resetdrv.XMNRSTPRESET   {nfet_g5v0d10v5 3    0.5  1}
+        resetdrv.XMNQOFFRST     {nfet_g5v0d10v5 2    0.5  1}
         resetdrv.XMNRESET       {nfet_g5v0d10v5 12   0.5  4}
         resetdrv.XMPGOFFB       {pfet_01v8      0.84 0.15 1}
         resetdrv.XMNGOFFB       {nfet_01v8      0.42 0.15 1}
@@ -407,7 +408,8 @@ proc anode::draw {x0 y0} {
     # PMOS row with the long VEX PMOS on its rail, the VDD PMOS of the sense stage,
     # and the thin-oxide devices at the top left.
     set long_n {pquench.XMLOAD sense.XMNVEXSENSE}
-    set nrow {resetdrv.XMNRESET resetdrv.XMNRSTX resetdrv.XMNRSTPRESET resetdrv.XMNRSTXB
+    set nrow {resetdrv.XMNRESET resetdrv.XMNRSTX resetdrv.XMNRSTPRESET resetdrv.XMNQOFFRST
+        resetdrv.XMNRSTXB
         sense.XMNSENSE resetdrv.XMNGATEOFF sense.XMNDET sense.XMNNOVEX sense.XMNNOVDD
         resetdrv.XMNGOFFX resetdrv.XMNGOFFXB resetdrv.XMNGOFFPRESET resetdrv.XMNQOFF
         resetdrv.XMNQOFFVDD resetdrv.XMNVDDSENSE resetdrv.XMNNOVDDB resetdrv.XMNNOVDD}
@@ -445,7 +447,7 @@ proc anode::draw {x0 y0} {
     set goff_n {resetdrv.XMNGOFFX resetdrv.XMNGOFFXB resetdrv.XMNGOFFPRESET resetdrv.XMNQOFF
         resetdrv.XMNQOFFVDD resetdrv.XMNVDDSENSE resetdrv.XMNNOVDDB resetdrv.XMNNOVDD}
     set layout [list {resetdrv.XMNRESET {} 0} \
-        {{resetdrv.XMNRSTX resetdrv.XMNRSTPRESET} {resetdrv.XMPRSTX resetdrv.XMPRSTX2} 0} \
+        {{resetdrv.XMNRSTX resetdrv.XMNRSTPRESET resetdrv.XMNQOFFRST} {resetdrv.XMPRSTX resetdrv.XMPRSTX2} 0} \
         [list resetdrv.XMNRSTXB {resetdrv.XMPRSTXB resetdrv.XMPRSTXB2} $over_rstxb] \
         [list $sense_n {sense.XMPSENSE aquench.XMQUENCH} $over_qg] \
         [list $goff_n $prow_b 0]]
@@ -518,6 +520,7 @@ proc anode::draw {x0 y0} {
     foreach {name side} {
         pquench.XMLOAD odd  sense.XMNVEXSENSE odd
         resetdrv.XMNRESET even  resetdrv.XMNRSTX even  resetdrv.XMNRSTPRESET odd
+        resetdrv.XMNQOFFRST even
         resetdrv.XMNRSTXB odd  sense.XMNSENSE even  resetdrv.XMNGATEOFF odd  sense.XMNDET even
         sense.XMNNOVEX odd  sense.XMNNOVDD odd  resetdrv.XMNGOFFX even  resetdrv.XMNGOFFXB odd
         resetdrv.XMNGOFFPRESET odd  resetdrv.XMNQOFFVDD odd  resetdrv.XMNVDDSENSE odd
@@ -626,6 +629,10 @@ proc anode::draw {x0 y0} {
     foreach k [odd resetdrv.XMNRSTX] {sd_via resetdrv.XMNRSTX $k $y h}
     sd_via resetdrv.XMNRSTPRESET 0 $y h
     label_at rstx metal2 [strip resetdrv.XMNRSTX 2] $y
+    # The line goes on over the preset NMOS to the gate of the qoff pull-down.
+    lassign [gate_via resetdrv.XMNQOFFRST -0.05] xq yq
+    hwire metal2 $y [strip resetdrv.XMNRSTPRESET 0] [expr {$xq + 0.1}]
+    vwire metal2 $xq $y $yq
     set xd [strip resetdrv.XMPRSTX 1]
     set yp [expr {max([top resetdrv.XMPRSTX] - 1.545, [bottom resetdrv.XMPRSTX] + 0.455)}]
     foreach k [odd resetdrv.XMPRSTX] {sd_via resetdrv.XMPRSTX $k $yp h}
@@ -872,7 +879,14 @@ proc anode::draw {x0 y0} {
     set y [get resetdrv.XMPQOFFVDD yd]
     sd_via resetdrv.XMPQOFFVDD 0 $y h
     hwire metal2 $y [strip resetdrv.XMPQOFF 1] [strip resetdrv.XMPQOFFVDD 0]
-    bus $t_qoff [list [list sd resetdrv.XMPQOFF 1 $y h] {sd resetdrv.XMNQOFF 0} {gate resetdrv.XMNGATEOFF 0.125}]
+    set xs [bus $t_qoff [list [list sd resetdrv.XMPQOFF 1 $y h] {sd resetdrv.XMNQOFF 0} \
+        {gate resetdrv.XMNGATEOFF 0.125}]]
+    # The reset's qoff pull-down rises beside its drain, clear of the novex via stack.
+    lassign [sd_via resetdrv.XMNQOFFRST 1] x y
+    set x [expr {$x + 0.12}]
+    vwire metal2 $x $y $t_qoff
+    via1 $x $t_qoff
+    hwire metal1 $t_qoff $x [tcl::mathfunc::min {*}$xs]
 
     # qoffdn
     set y [expr {[get resetdrv.XMNQOFF yd] - 0.2}]

@@ -192,3 +192,9 @@ T {wider, the VDD-absent preset flips the latch too slowly at ff_hot} 810 -240 0
 C {devices/iopin.sym} -400 70 0 0 {name=p10 lab=rstx}
 C {devices/iopin.sym} -400 100 0 0 {name=p11 lab=goffx}
 C {devices/iopin.sym} -400 130 0 0 {name=p12 lab=rstxb}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 850 0 0 {name=MNQOFFRST W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1580 850 0 0 {name=l2001 sig_type=std_logic lab=rstx}
+C {devices/lab_pin.sym} 1620 850 0 1 {name=l2002 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1620 820 0 1 {name=l2003 sig_type=std_logic lab=qoff}
+C {devices/lab_pin.sym} 1620 880 0 1 {name=l2004 sig_type=std_logic lab=VSS}
+T {a reset frees QG at once, ahead of the slow gate-ON flip of the GOFF shifter} 1710 860 0 0 0.25 0.25 {}

@@ -114,3 +114,15 @@ To open a margin on the dead time (at most 4.5 ns at tt and 7.0 ns at every corn
 
 ## Shifter pull-ups held off the start-up preset
 With the RST shifter's pull-up pair at W 7 (extracted: 4.18, 5.95, 6.50 and 3.58 ns at tt, ss_cold, ss_hot and ff_hot, ratio 3.49 at ff_hot), the startup bench withheld its figure at ss_cold and ss_hot. With VEX up, VDD missing and the RST latch started set, the 2 um VDD-absent preset fought the pair and held rstx near 0.9 V at ss_cold, so the reset NMOS pulled the anode 0.18 V below VEX until the latch flipped, and VEX averaged 17.4 and 14.2 uA over the first 10 ns (limit 10 uA). The same deck cut to 12 ns at ff_hot showed the latch never flipping, with VEX at 318 uA. The pair is now W 5 and the preset W 3, and the release NMOS is back at 12 um, which the weaker pair no longer needs. VEX then averages 8.8 uA at ff_hot, its worst corner, and the dead time gives up 0.04 ns at tt.
+
+## First detection after gate-ON lost at ss_hot
+The first whole run with the shorter dead time and the routed sequencer counted one missed avalanche in the clocked bench at ss_hot (extracted layout). A photon landed 1.8 ns after GATE rose, once the gate-ON reset had pulled the anode to ground but while the gate-OFF pull-down still held QG low, because the GOFF shifter's weak pull-up (W 0.42, L 1) raised goffxb slowly (1.26 V after 1.8 ns). DET never fell, ARMED never set, and the avalanche was taken into the reset that followed with no pulse. The faster reset gate of this revision brought the anode down before QG was free, and the routed sequencer moved the photon against the gate-ON edge. An NMOS (W 2) on the reset NMOS gate now pulls qoff low as soon as a reset starts, so every reset frees QG, whatever the GOFF shifter is doing. The same bench then counted 0 at ss_hot, and the gated bench's wait from gate-ON to ready at ss_hot fell from 2.22 to 1.70 ns.
+
+## Hold-off fault crashed the model bench again at ff_hot
+With the timer cut, the hold-off at VCON 1.0 V under the planted starving-gate fault is about 3.6 ns at ff_hot, and the model bench's CRST edge, 1.5 ns after the photon, shortened the cycle by less than the 1 ns that the bench asks of it. The bench stopped on its premise and the fault counted as a crash at that corner. The edge now comes 1.3 ns after the photon, still after DET has risen at every corner, and the faulted bench at ff_hot prints a ratio of 1.
+
+## Sense NMOS slip now drawable
+The planted slip of a 5 um gate on the sense stage's VEX inverter NMOS could not be drawn by the earlier layout scripts, so it was a listed miss. The redrawn scripts place it cleanly (DRC and LVS against its own schematic), and drawn in both the schematic and the layout it gives onsets of 2.5 to 4.1 ns at the four corners, so the onset row catches it. The patch now plants it in the layout's size table as well. The width swap of the same inverter still cannot be drawn and stays a listed miss.
+
+## Routed sequencer doubled the clocked and gated benches
+With the sequencer taken from the routed netlist (41 kit cells, with the clock tree and the hold buffers, against 23 from a plain synthesis), the gated bench took about 21 minutes a corner and the clocked bench about 9, and the whole run of `signoff/baoqen.toml` took 40 minutes. Most of each step went into loading the kit cells' transistors. Those two benches now cap the step at 100 ps instead of 20 ps. At ss_hot their counts were unchanged and the gated bench's printed times moved by 3 ps at most, in half the time.
