@@ -19,7 +19,7 @@ Baoqen is the quench-and-reset front end of one SPAD pixel for a single-photon o
 
 A SystemVerilog sequencer (`rtl/sequencer.sv`) makes GATE and CRST from the bit clock for the clock-driven and time-gated modes, and goes through the stock OpenROAD flow (`flow/`). A timed SystemVerilog model of the pixel (`model/pixel.sv`), fitted to the extracted front end at each corner, stands for the pixel in chip simulations.
 
-The leaf blocks are xschem schematics in `xschem/`, and the top (`spice/frontend.spice`) is hand-written SPICE. The whole front end is drawn as one Magic cell by `layout/frontend.tcl`, which places the anode side (`layout/anode.tcl`) below the logic side (`layout/logic.tcl`) and wires them across a short channel. The drawn cell is 1948 um2 (43.8 um by 44.5 um, `frontend.area_um2` from `signoff run signoff/frontend.toml`). The datasheet is `doc/datasheet.md`.
+The leaf blocks are xschem schematics in `xschem/`, and the top (`spice/frontend.spice`) is hand-written SPICE. The whole front end is drawn as one Magic cell by `layout/frontend.tcl`, which stands the logic side (`layout/logic.tcl`) directly on the anode side (`layout/anode.tcl`). Both place and wire their devices from size tables, with the shapes and vias of `layout/draw.tcl`. The drawn cell is 2049 um2 (45.9 um by 44.6 um, `frontend.area_um2` from `signoff run signoff/frontend.toml` on this revision). The datasheet is `doc/datasheet.md`.
 
 ![Layout of the front end](doc/frontend_layout.png)
 

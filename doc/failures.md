@@ -121,8 +121,8 @@ The first whole run with the shorter dead time and the routed sequencer counted 
 ## Hold-off fault crashed the model bench again at ff_hot
 With the timer cut, the hold-off at VCON 1.0 V under the planted starving-gate fault is about 3.6 ns at ff_hot, and the model bench's CRST edge, 1.5 ns after the photon, shortened the cycle by less than the 1 ns that the bench asks of it. The bench stopped on its premise and the fault counted as a crash at that corner. The edge now comes 1.3 ns after the photon, still after DET has risen at every corner, and the faulted bench at ff_hot prints a ratio of 1.
 
-## Sense NMOS slip now drawable
-The planted slip of a 5 um gate on the sense stage's VEX inverter NMOS could not be drawn by the earlier layout scripts, so it was a listed miss. The redrawn scripts place it cleanly (DRC and LVS against its own schematic), and drawn in both the schematic and the layout it gives onsets of 2.5 to 4.1 ns at the four corners, so the onset row catches it. The patch now plants it in the layout's size table as well. The width swap of the same inverter still cannot be drawn and stays a listed miss.
+## Sense NMOS slip drawn, then lost again
+The planted slip of a 5 um gate on the sense stage's VEX inverter NMOS could not be drawn by the earlier layout scripts, so it was a listed miss. The redrawn scripts placed it cleanly (DRC and LVS against its own schematic), and drawn in both the schematic and the layout it gave onsets of 2.5 to 4.1 ns at the four corners, so the onset row caught it, and the patch now plants it in the layout's size table too. Once the qoff pull-down joined the NMOS row, the longer NMOS moved the sense column so that LVS splits QG from the detector PMOS gates, and the faulted pixel no longer starts idle, so the event bench refuses the run and the fault is a listed miss again. The width swap of the same inverter cannot be drawn either.
 
 ## Routed sequencer doubled the clocked and gated benches
 With the sequencer taken from the routed netlist (41 kit cells, with the clock tree and the hold buffers, against 23 from a plain synthesis), the gated bench took about 21 minutes a corner and the clocked bench about 9, and the whole run of `signoff/baoqen.toml` took 40 minutes. Most of each step went into loading the kit cells' transistors. Those two benches now cap the step at 100 ps instead of 20 ps. At ss_hot their counts were unchanged and the gated bench's printed times moved by 3 ps at most, in half the time.
