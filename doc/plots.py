@@ -11,13 +11,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import deadtime  # noqa: E402
 from pulses import NS, InputError, Record  # noqa: E402
-from timing import SWEEP_VCON, cycle  # noqa: E402
+from timing import RELEASED_FRACTION, SWEEP_VCON, crossing, cycle, supply  # noqa: E402
+from model import REARMED_MARGIN  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SWEEP_VOLTS = [0.2, 0.4, 0.6, 0.8, 1.0]
 CYCLE_TRACES = [("anode", "ANODE"), ("qg", "QG"), ("det", "DET"), ("hold", "HOLD"),
                 ("rst", "RST"), ("out", "OUT")]
-CYCLE_WINDOW = (3 * NS, 14 * NS)
+CYCLE_WINDOW = (4 * NS, 12 * NS)
 
 
 # DEAD TIME AGAINST VCON
@@ -48,7 +49,16 @@ def deadtime_plot(run, png):
 
 def cycle_plot(run, png):
     record = Record(run / "event" / "tt" / "event.dat",
-                    ["time"] + [name for name, _ in CYCLE_TRACES])
+                    ["time", "iav", "rstx", "vex"] + [name for name, _ in CYCLE_TRACES])
+    times = cycle(record)
+    ready = times["onset"] + times["dead"]
+    vex = supply(record, "vex")
+    reset = crossing(record, record["rstx"], RELEASED_FRACTION * vex, True, times["onset"],
+                     "the reset")
+    rearmed = crossing(record, record["anode"], vex - REARMED_MARGIN, False, reset,
+                       "the anode re-arming")
+    marks = [(times["onset"], "onset", "center"), (rearmed, "re-armed", "right"),
+             (ready, "ready", "left")]
     start, stop = CYCLE_WINDOW
     kept = [index for index, time in enumerate(record.time) if start <= time <= stop]
     if len(kept) < 10:
@@ -58,9 +68,14 @@ def cycle_plot(run, png):
     figure, rows = plt.subplots(len(CYCLE_TRACES), 1, sharex=True, figsize=(5.2, 5.6), dpi=110)
     for axes, (name, label) in zip(rows, CYCLE_TRACES):
         axes.plot(time, [record[name][index] for index in kept], linewidth=1)
+        for moment, _, _ in marks:
+            axes.axvline(moment / NS, color="grey", linestyle=":", linewidth=0.8)
         axes.set_ylabel(f"{label} (V)", fontsize=8)
         axes.tick_params(labelsize=7)
         axes.grid(True, linewidth=0.3)
+    for moment, text, side in marks:
+        rows[0].annotate(text, (moment / NS, 1.02), xycoords=("data", "axes fraction"),
+                         ha=side, va="bottom", fontsize=7)
     rows[-1].set_xlabel("time (ns)")
     figure.tight_layout()
     figure.savefig(png)

@@ -25,38 +25,41 @@ The leaf blocks are xschem schematics in `xschem/`, and the top (`spice/frontend
 
 ## Results
 
-Every transistor figure below comes from the extracted layout (Magic, capacitance only), and every figure comes from one run of `signoff run signoff/baoqen.toml` on this revision, which is the run that CI makes. The release row comes from the run of `signoff run signoff/frontend.toml`, which also checks DRC and LVS. The bench that made each row is named in the first column, and the last column says what it simulates. Rows without corners run once and are shown under tt.
+Every transistor figure below comes from the extracted layout (Magic, capacitance only), and every figure comes from one run of `signoff run signoff/baoqen.toml` on this revision, which is the run that CI makes. The release row and the area come from the run of `signoff run signoff/frontend.toml`, which also checks DRC and LVS. The bench that made each row is named in the first column, and the last column says what it simulates. Rows without corners run once and are shown under tt.
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Dead time at VCON 0.2 V (event), ns | at most 10 | 4.99 | 7.19 | 7.9 | 4.23 | extracted |
-| Dead time at VCON 0.2 V, stretch (event), ns | at most 5 at tt | 4.99 |  |  |  | extracted |
-| Dead time ratio, VCON 1.0 V over 0.2 V (sweep) | at least 3 | 9.21 | 168 | 19 | 3.66 | extracted |
-| Smallest dead-time step over the VCON sweep (sweep), ns | at least 0.01 at tt | 1.47 |  |  |  | extracted |
-| Onset to output edge (event), ns | at most 1.5 | 0.794 | 1.01 | 1.06 | 0.688 | extracted |
-| Reset start to anode armed (event), ns | at most 3 | 0.761 | 0.947 | 1.08 | 0.675 | extracted |
-| Anode armed to reset released (event, `frontend.toml`), ns | at most 0.5 | 0.21 | 0.31 | 0.31 | 0.16 | extracted |
-| Anode undershoot after the reset (event), % of VEX | at most 5 | 3.83 | 3.19 | 3.87 | 3.69 | extracted |
+| Dead time at VCON 0.2 V (event), ns | at most 10 | 4.24 | 5.98 | 6.58 | 3.65 | extracted |
+| Dead time at VCON 0.2 V, stretch (event), ns | at most 5 at tt | 4.24 |  |  |  | extracted |
+| Dead time ratio, VCON 1.0 V over 0.2 V (sweep) | at least 3 | 8.50 | 154 | 17.6 | 3.43 | extracted |
+| Smallest dead-time step over the VCON sweep (sweep), ns | at least 0.01 at tt | 1.11 |  |  |  | extracted |
+| Onset to output edge (event), ns | at most 1.5 | 0.796 | 1.01 | 1.07 | 0.690 | extracted |
+| Reset start to anode armed (event), ns | at most 3 | 0.717 | 0.874 | 1.01 | 0.642 | extracted |
+| Anode armed to reset released (event, `frontend.toml`), ns | at most 0.5 | 0.235 | 0.356 | 0.346 | 0.182 | extracted |
+| Anode undershoot after the reset (event), % of VEX | at most 5 | 3.72 | 3.01 | 3.75 | 3.60 | extracted |
 | Photon burst, count error (burst) | 0 | 0 | 0 | 0 | 0 | extracted |
 | Gated mode, false pulses (gated, sequencer netlist) | 0 | 0 | 0 | 0 | 0 | extracted |
-| GATE falling to the anode parked at VEX (gateoff), ns | at most 12 | 7.19 | 7.13 | 9.47 | 7 | extracted |
+| GATE falling to the anode parked at VEX (gateoff), ns | at most 12 | 7.30 | 7.23 | 9.63 | 7.10 | extracted |
 | Start-up in either ramp order, count error (startup) | 0 | 0 | 0 | 0 | 0 | extracted |
-| Dead-time sigma over mean at VCON 0.6 V, 50 samples (mismatch) | at most 4% at tt | 0.74% |  |  |  | extracted |
-| Power at 50 Mcount/s (power), uW | at most 350 at tt | 150 |  |  |  | extracted |
+| Dead-time sigma over mean at VCON 0.6 V, 50 samples (mismatch) | at most 4% at tt | 0.91% |  |  |  | extracted |
+| Power at 50 Mcount/s (power), uW | at most 350 at tt | 153 |  |  |  | extracted |
 | Clock-driven at VCON 1.0 V, count error (clocked, sequencer netlist) | 0 | 0 | 0 | 0 | 0 | extracted |
 | Photon during the reset, count error (lockup) | 0 | 0 | 0 | 0 | 0 | extracted |
 | GATE falling across a reset, count error (gatefall) | 0 | 0 | 0 | 0 | 0 | extracted |
-| Model against transistors at VCON 0.6 V (model), % | within 10 | -0.378 | -0.923 | -0.568 | 0.0013 | model and extracted |
-| Model's own dead-time ratio, 1.0 V over 0.2 V (model) | at least 3 | 9.22 | 169 | 19 | 3.66 | model |
+| Model against transistors at VCON 0.6 V (model), % | within 10 | -0.438 | -0.914 | -0.637 | -0.072 | model and extracted |
+| Model's own dead-time ratio, 1.0 V over 0.2 V (model) | at least 3 | 8.50 | 155 | 17.7 | 3.43 | model |
+| Model against transistors, pulse counts on seeded Poisson trains at 0.3, 1 and 4 photons/ns (counting), % | within 3 | 0 | +1.12 | 0 | -0.870 | model and extracted |
 | Model rate error, 100,000 counts (model_rate), % | within 2 | 0.0827 |  |  |  | model |
 | Sequencer bench, failed checks (sequencer) | 0 | 0 |  |  |  | RTL and model |
 | Unknown outputs after reset (sequencer_reset) | 0 | 0 |  |  |  | RTL and routed netlist |
-| Sequencer netlist against the Icarus trace, edge mismatches (sequencer_spice) | 0 at tt | 0 |  |  |  | kit cells, typical |
+| Sequencer netlist against the Icarus trace, edge mismatches (sequencer_spice) | 0 at tt | 0 |  |  |  | routed netlist, kit cells, typical |
 | Sequencer setup slack, slow corners, 5% derate (flow), ns | at least 0 | 0.017 |  |  |  | routed |
 | Sequencer hold slack, fast corners, 5% derate (flow), ns | at least 0 | 0.137 |  |  |  | routed |
 | Sequencer routing violations (flow) | 0 | 0 |  |  |  | routed |
 
-Dead time runs from the avalanche onset to the later of the anode back within 5% of VEX and the reset NMOS gate below 20% of VEX. In the clocked and gated benches GATE and CRST come from the synthesised sequencer, a netlist of kit cells. The planted faults of the hold-off timer, the sequencer and the layout are each caught by their rows. Two planted sense-stage slips that the drawn layout no longer lets through to the simulation are listed as misses in `signoff/pending`, which holds nothing else. The crossings of the supply, temperature and process ranges are recorded in `doc/crossings.md`, the OOK record of the model in `doc/ook.md`, and the datasheet in `doc/datasheet.md`.
+The design is held to goals tighter than the specification, which the same run checks: dead time at VCON 0.2 V at most 4.5 ns at tt (4.24) and at most 7.0 ns at every corner (6.58 at ss_hot), the VCON ratio at least 3.3 at every corner (3.43 at ff_hot), and a drawn cell of at most 2100 um2 (2049, `signoff/frontend.toml`). All four are met.
+
+Dead time runs from the avalanche onset to the later of the anode back within 5% of VEX and the reset NMOS gate below 20% of VEX. In the clocked and gated benches GATE and CRST come from the sequencer that the flow routed, as a netlist of kit cells. The planted faults of the hold-off timer (two rows), the sense stage's VEX-absent detector, the sequencer and the layout are each caught by their rows. Two planted sense-stage slips that the drawn layout does not let through to the simulation are listed as misses in `signoff/pending`, beside the pixel row, which is not built yet. The crossings of the supply, temperature and process ranges are recorded in `doc/crossings.md`, the OOK record of the model in `doc/ook.md`, and the datasheet in `doc/datasheet.md`.
 
 ## Set-up
 
@@ -68,7 +71,7 @@ Run the photon burst at the typical corner, which prints the avalanches and the 
 make && signoff sim signoff/baoqen.toml burst --corner tt
 ```
 
-`make` builds the leaf netlists, the front end's netlist for LVS, the layout (`build/layout/frontend.gds`), the synthesised sequencer as a netlist of kit cells (`build/rtl/sequencer.spice`) and the sequencer's run through the stock OpenROAD flow (`build/flow`). Outside CI, `make layout-picture` redraws the layout picture, `make crossings` runs the benches at the crossings, `make ook` prints the OOK record of the model, and, after a whole run of `make signoff`, `make model-table` and `make plots` write `model/corners.csv` and the datasheet's curves from that run.
+`make` builds the leaf netlists, the front end's netlist for LVS, the layout (`build/layout/frontend.gds`), the sequencer's run through the stock OpenROAD flow (`build/flow`) and its routed netlist as a SPICE netlist of kit cells (`build/rtl/sequencer.spice`). Outside CI, `make layout-picture` redraws the layout picture, `make crossings` runs the benches at the crossings, `make ook` prints the OOK record of the model, and, after a whole run of `make signoff`, `make model-table` and `make plots` write `model/corners.csv` and the datasheet's curves from that run.
 
 Run the tests (the SPAD model's test, the tests of our own measures and netlist writer, the model's own checks, and `signoff run` on every configuration in `signoff/`):
 
