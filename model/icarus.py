@@ -14,7 +14,7 @@ def compile_bench(sources, output, defines=None):
     """Compile the pixel model with a testbench; defines are macro values, strings quoted."""
     if shutil.which("iverilog") is None or shutil.which("vvp") is None:
         raise IcarusError("iverilog and vvp are needed and were not found")
-    command = ["iverilog", "-g2012", "-o", str(output)]
+    command = ["iverilog", "-g2012", "-o", str(output), f"-I{PIXEL.parent}"]
     for name, value in (defines or {}).items():
         command.append(f"-D{name}={value}")
     command += [str(PIXEL)] + [str(source) for source in sources]
