@@ -15,7 +15,7 @@ cout out 0 10f
 xload out 0 0 VDDLOAD VDDLOAD outb sky130_fd_sc_hd__inv_1
 .ends pixel
 
-* The same pixel with GATE and CRST from the synthesised sequencer (build/rtl/sequencer.spice,
+* The same pixel with GATE and CRST from the routed sequencer (build/rtl/sequencer.spice,
 * which the bench includes). The sequencer's kit cells share the pixel's VDD and so count in its
 * supply current. The bit clock and rst_n come from 500 Ohm drivers, and the bench ties MODE,
 * WIDTH and PHASE to the rails.
