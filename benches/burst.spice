@@ -11,10 +11,10 @@ vcrst crst_src 0 0
 
 xpix ph vcon_src gate_src crst_src vdd vex hv vddload pixel
 
-* The loop of the quench PMOS and the sense inverter, with the hold-off behind it, has a
-* metastable operating point, so the operating point is steered to the idle state. An .ic would
+* The loop of the quench PMOS and the sense inverter, with the hold-off and the reset behind
+* it, has metastable operating points, so the operating point is steered to the idle state. An .ic would
 * force the anode and let go of it at time zero, where the first step can fail.
-.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex} v(xpix.xdut.det)=0 v(xpix.xdut.timer)=0
+.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex} v(xpix.xdut.det)=0 v(xpix.xdut.timer)=0 v(xpix.xdut.rstx)=0 v(xpix.xdut.hold)=0 v(xpix.xdut.rst)=0
 
 .csparam tstop_run={tstop}
 .control

@@ -18,10 +18,10 @@ vph_boundary ph ph_listed pulse(0 {boundary} {t_boundary} 20p 20p 100p 1)
 
 xpix ph vcon_src clk_src rstn_src vdd 0 0 vdd 0 vdd vdd vex hv vddload pixel_sequenced
 
-* The loop of the quench PMOS and the sense inverter, with the hold-off behind it, has a
-* metastable operating point, so the operating point is steered to the idle state. An .ic would
+* The loop of the quench PMOS and the sense inverter, with the hold-off and the reset behind
+* it, has metastable operating points, so the operating point is steered to the idle state. An .ic would
 * force the anode and let go of it at time zero, where the first step can fail.
-.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex} v(xpix.xdut.det)=0 v(xpix.xdut.timer)=0
+.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex} v(xpix.xdut.det)=0 v(xpix.xdut.timer)=0 v(xpix.xdut.rstx)=0 v(xpix.xdut.hold)=0 v(xpix.xdut.rst)=0
 
 * Trapezoidal integration stops with "timestep too small" at ss_hot as the last gate-OFF photon
 * arrives, on an anode parked at VEX whose pulse waits for gate-ON, so this deck integrates with

@@ -11,9 +11,9 @@ vph ph 0 0
 
 xpix ph vcon_src gate_src crst_src vdd vex hv vddload pixel
 
-* The loop of the quench PMOS and the sense inverter, with the hold-off behind it, has a
-* metastable operating point, so the operating point is steered to the idle state.
-.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex} v(xpix.xdut.det)=0 v(xpix.xdut.timer)=0
+* The loop of the quench PMOS and the sense inverter, with the hold-off and the reset behind
+* it, has metastable operating points, so the operating point is steered to the idle state.
+.nodeset v(xpix.anode)=0 v(xpix.xdut.qg)={vex} v(xpix.xdut.det)=0 v(xpix.xdut.timer)=0 v(xpix.xdut.rstx)=0 v(xpix.xdut.hold)=0 v(xpix.xdut.rst)=0
 
 .control
 set num_threads=1

@@ -31,15 +31,15 @@ xpix7 ph vcon7 gate_src crst_src vdd vex hv vddload pixel
 xpix8 ph vcon6 gate_src crst8_src vdd vex hv vddload pixel
 xpix9 ph9 vcon1 gate9_src crst_src vdd vex hv vddload pixel
 
-* The loop of the quench PMOS and the sense inverter, with the hold-off behind it, has a
-* metastable operating point, so the operating points are steered to the idle state.
-.nodeset v(xpix1.anode)=0 v(xpix1.xdut.qg)={vex} v(xpix1.xdut.det)=0 v(xpix1.xdut.timer)=0
-.nodeset v(xpix2.anode)=0 v(xpix2.xdut.qg)={vex} v(xpix2.xdut.det)=0 v(xpix2.xdut.timer)=0
-.nodeset v(xpix3.anode)=0 v(xpix3.xdut.qg)={vex} v(xpix3.xdut.det)=0 v(xpix3.xdut.timer)=0
-.nodeset v(xpix4.anode)=0 v(xpix4.xdut.qg)={vex} v(xpix4.xdut.det)=0 v(xpix4.xdut.timer)=0
-.nodeset v(xpix7.anode)=0 v(xpix7.xdut.qg)={vex} v(xpix7.xdut.det)=0 v(xpix7.xdut.timer)=0
-.nodeset v(xpix8.anode)=0 v(xpix8.xdut.qg)={vex} v(xpix8.xdut.det)=0 v(xpix8.xdut.timer)=0
-.nodeset v(xpix9.anode)=0 v(xpix9.xdut.qg)={vex} v(xpix9.xdut.det)=0 v(xpix9.xdut.timer)=0
+* The loop of the quench PMOS and the sense inverter, with the hold-off and the reset behind
+* it, has metastable operating points, so the operating points are steered to the idle state.
+.nodeset v(xpix1.anode)=0 v(xpix1.xdut.qg)={vex} v(xpix1.xdut.det)=0 v(xpix1.xdut.timer)=0 v(xpix1.xdut.rstx)=0 v(xpix1.xdut.hold)=0 v(xpix1.xdut.rst)=0
+.nodeset v(xpix2.anode)=0 v(xpix2.xdut.qg)={vex} v(xpix2.xdut.det)=0 v(xpix2.xdut.timer)=0 v(xpix2.xdut.rstx)=0 v(xpix2.xdut.hold)=0 v(xpix2.xdut.rst)=0
+.nodeset v(xpix3.anode)=0 v(xpix3.xdut.qg)={vex} v(xpix3.xdut.det)=0 v(xpix3.xdut.timer)=0 v(xpix3.xdut.rstx)=0 v(xpix3.xdut.hold)=0 v(xpix3.xdut.rst)=0
+.nodeset v(xpix4.anode)=0 v(xpix4.xdut.qg)={vex} v(xpix4.xdut.det)=0 v(xpix4.xdut.timer)=0 v(xpix4.xdut.rstx)=0 v(xpix4.xdut.hold)=0 v(xpix4.xdut.rst)=0
+.nodeset v(xpix7.anode)=0 v(xpix7.xdut.qg)={vex} v(xpix7.xdut.det)=0 v(xpix7.xdut.timer)=0 v(xpix7.xdut.rstx)=0 v(xpix7.xdut.hold)=0 v(xpix7.xdut.rst)=0
+.nodeset v(xpix8.anode)=0 v(xpix8.xdut.qg)={vex} v(xpix8.xdut.det)=0 v(xpix8.xdut.timer)=0 v(xpix8.xdut.rstx)=0 v(xpix8.xdut.hold)=0 v(xpix8.xdut.rst)=0
+.nodeset v(xpix9.anode)=0 v(xpix9.xdut.qg)={vex} v(xpix9.xdut.det)=0 v(xpix9.xdut.timer)=0 v(xpix9.xdut.rstx)=0 v(xpix9.xdut.hold)=0 v(xpix9.xdut.rst)=0
 
 .control
 set num_threads=1

@@ -13,10 +13,10 @@ vvcon6 vcon6 0 1.0
 xpix5 ph vcon5 gate_src crst_src vdd vex hv vddload pixel
 xpix6 ph vcon6 gate_src crst_src vdd vex hv vddload pixel
 
-* The loop of the quench PMOS and the sense inverter, with the hold-off behind it, has a
-* metastable operating point, so the operating points are steered to the idle state.
-.nodeset v(xpix5.anode)=0 v(xpix5.xdut.qg)={vex} v(xpix5.xdut.det)=0 v(xpix5.xdut.timer)=0
-.nodeset v(xpix6.anode)=0 v(xpix6.xdut.qg)={vex} v(xpix6.xdut.det)=0 v(xpix6.xdut.timer)=0
+* The loop of the quench PMOS and the sense inverter, with the hold-off and the reset behind
+* it, has metastable operating points, so the operating points are steered to the idle state.
+.nodeset v(xpix5.anode)=0 v(xpix5.xdut.qg)={vex} v(xpix5.xdut.det)=0 v(xpix5.xdut.timer)=0 v(xpix5.xdut.rstx)=0 v(xpix5.xdut.hold)=0 v(xpix5.xdut.rst)=0
+.nodeset v(xpix6.anode)=0 v(xpix6.xdut.qg)={vex} v(xpix6.xdut.det)=0 v(xpix6.xdut.timer)=0 v(xpix6.xdut.rstx)=0 v(xpix6.xdut.hold)=0 v(xpix6.xdut.rst)=0
 
 .control
 set num_threads=1

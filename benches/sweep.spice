@@ -19,13 +19,13 @@ xpix3 ph vcon3 gate_src crst_src vdd vex hv vddload pixel
 xpix4 ph vcon4 gate_src crst_src vdd vex hv vddload pixel
 xpix5 ph vcon5 gate_src crst_src vdd vex hv vddload pixel
 
-* The loop of the quench PMOS and the sense inverter, with the hold-off behind it, has a
-* metastable operating point, so the operating points are steered to the idle state.
-.nodeset v(xpix1.anode)=0 v(xpix1.xdut.qg)={vex} v(xpix1.xdut.det)=0 v(xpix1.xdut.timer)=0
-.nodeset v(xpix2.anode)=0 v(xpix2.xdut.qg)={vex} v(xpix2.xdut.det)=0 v(xpix2.xdut.timer)=0
-.nodeset v(xpix3.anode)=0 v(xpix3.xdut.qg)={vex} v(xpix3.xdut.det)=0 v(xpix3.xdut.timer)=0
-.nodeset v(xpix4.anode)=0 v(xpix4.xdut.qg)={vex} v(xpix4.xdut.det)=0 v(xpix4.xdut.timer)=0
-.nodeset v(xpix5.anode)=0 v(xpix5.xdut.qg)={vex} v(xpix5.xdut.det)=0 v(xpix5.xdut.timer)=0
+* The loop of the quench PMOS and the sense inverter, with the hold-off and the reset behind
+* it, has metastable operating points, so the operating points are steered to the idle state.
+.nodeset v(xpix1.anode)=0 v(xpix1.xdut.qg)={vex} v(xpix1.xdut.det)=0 v(xpix1.xdut.timer)=0 v(xpix1.xdut.rstx)=0 v(xpix1.xdut.hold)=0 v(xpix1.xdut.rst)=0
+.nodeset v(xpix2.anode)=0 v(xpix2.xdut.qg)={vex} v(xpix2.xdut.det)=0 v(xpix2.xdut.timer)=0 v(xpix2.xdut.rstx)=0 v(xpix2.xdut.hold)=0 v(xpix2.xdut.rst)=0
+.nodeset v(xpix3.anode)=0 v(xpix3.xdut.qg)={vex} v(xpix3.xdut.det)=0 v(xpix3.xdut.timer)=0 v(xpix3.xdut.rstx)=0 v(xpix3.xdut.hold)=0 v(xpix3.xdut.rst)=0
+.nodeset v(xpix4.anode)=0 v(xpix4.xdut.qg)={vex} v(xpix4.xdut.det)=0 v(xpix4.xdut.timer)=0 v(xpix4.xdut.rstx)=0 v(xpix4.xdut.hold)=0 v(xpix4.xdut.rst)=0
+.nodeset v(xpix5.anode)=0 v(xpix5.xdut.qg)={vex} v(xpix5.xdut.det)=0 v(xpix5.xdut.timer)=0 v(xpix5.xdut.rstx)=0 v(xpix5.xdut.hold)=0 v(xpix5.xdut.rst)=0
 
 .control
 set num_threads=1

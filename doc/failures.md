@@ -126,3 +126,6 @@ The planted slip of a 5 um gate on the sense stage's VEX inverter NMOS could not
 
 ## Routed sequencer doubled the clocked and gated benches
 With the sequencer taken from the routed netlist (41 kit cells, with the clock tree and the hold buffers, against 23 from a plain synthesis), the gated bench took about 21 minutes a corner and the clocked bench about 9, and the whole run of `signoff/baoqen.toml` took 40 minutes. Most of each step went into loading the kit cells' transistors. Those two benches now cap the step at 100 ps instead of 20 ps. At ss_hot their counts were unchanged and the gated bench's printed times moved by 3 ps at most, in half the time.
+
+## Crossing ff_cold_high started mid-reset
+The crossing run of this revision (ff, -20 C, VDD 1.98 V, VEX 3.6 V) gave no event or sweep figure, because the operating point came out with RST, HOLD and DET high and the reset NMOS gate at 0.97 V against the quench PMOS, the anode at 1.87 V. That is an unstable balance of the reset against its own release, and the pixel left it in about 2.5 ns and then ran a normal cycle, but the benches refuse a run that does not start idle. The nodesets on the anode, QG, DET and the timer were lost once ngspice fell back to gmin stepping. The benches now also steer the reset NMOS gate, HOLD and RST to their idle levels, and the operating point at that crossing converges directly. It appeared once the qoff pull-down hung on the reset gate; the crossing had started idle before.
