@@ -7,7 +7,8 @@ The front end is closed at four locked corners (tt, ss_cold, ss_hot and ff_hot).
 The run was made twice with `make crossings`, which builds the front end and runs `signoff run benches/crossings.toml`.
 
 - The first run, on 2026-12-20 at revision 5efb807, simulated the schematic netlists with the estimated wire loads, before the front end was drawn. It took 5 min 46 s on the machine's 8 cores and ended SIGNOFF FAIL, with 5 of 8 rows met. All three misses were at ff_cold_high, and came from the benches' operating point (see First run below).
-- The second run, on 2026-12-20 on the revision that adds the layout, simulated the netlist that Magic extracts from the drawn front end (capacitance only), with the kit's own layout of the inverter that loads OUT. It took 9 min 24 s and ended SIGNOFF PASS, with all 8 rows met at all twelve crossings. Its figures are the Results below.
+- The second run, on 2026-12-20 on the revision that adds the layout, simulated the netlist that Magic extracts from the drawn front end (capacitance only), with the kit's own layout of the inverter that loads OUT. It took 9 min 24 s and ended SIGNOFF PASS, with all 8 rows met at all twelve crossings. Its figures are under Second run below.
+- The third run, on 2026-12-21 on this revision, simulated the extracted layout after the dead time was shortened and the reset was made to free QG, with the gated bench taking GATE and CRST from the routed sequencer's netlist, whose kit cells are loaded from the kit's own layout. Its first attempt took 23 min and ended SIGNOFF FAIL. Every row was met at eleven crossings, but at ff_cold_high the event and sweep benches gave no figure, because the operating point came out halfway through a reset (see Third run, ff_cold_high, below). The benches now steer the reset NMOS gate, HOLD and RST as well, and the run was repeated on that revision. It took 32 min 21 s and ended SIGNOFF PASS, with all 8 rows met at all twelve crossings. Its figures are the Results below.
 
 The configuration is kept out of signoff/, so CI does not run it. It includes neither limits file, because their corners would add up with the crossings. Its rows are copies of the locked rows onset, reset_recovery, deadtime_0v2, deadtime_ratio, function and gated, and of the project rows release and undershoot, with the same limits. Its lock check passed, with the note that the configuration includes no locked limits file and that its limits are therefore its own. The copies must be kept equal to the locked rows by hand.
 
@@ -41,7 +42,64 @@ The names above are the kit's. Because each skewed point is run in both skews, n
 
 ## Results
 
-Second run, extracted layout. Event bench, burst and gated counts, and the ratio from the sweep.
+Third run, extracted layout, this revision. Event bench, burst and gated counts, and the ratio from the sweep.
+
+| Crossing | Onset (ns), max 1.5 | Reset recovery (ns), max 3 | Release (ns), max 0.5 | Dead time at VCON 0.2 V (ns), max 10 | Undershoot (%), max 5 | Dead-time ratio, min 3 | Burst count error, 0 | Gated false pulses, 0 |
+|---|---|---|---|---|---|---|---|---|
+| sf_cold | 0.942 | 0.720 | 0.270 | 5.43 | 3.20 | 402 | 0 | 0 |
+| fs_cold | 0.853 | 0.862 | 0.362 | 4.95 | 2.86 | 16.0 | 0 | 0 |
+| sf_hot_low | 0.963 | 0.855 | 0.270 | 5.82 | 3.75 | 26.9 | 0 | 0 |
+| fs_hot_low | 0.944 | 0.974 | 0.333 | 6.04 | 3.70 | 6.85 | 0 | 0 |
+| sf_hot_high | 0.752 | 0.661 | 0.192 | 4.05 | 3.55 | 4.94 | 0 | 0 |
+| fs_hot_high | 0.756 | 0.729 | 0.221 | 4.15 | 3.60 | 3.13 | 0 | 0 |
+| ff_hot_low | 0.847 | 0.819 | 0.253 | 5.16 | 3.79 | 8.68 | 0 | 0 |
+| ff_cold_high | 0.629 | 0.542 | 0.174 | 2.90 | 3.62 | 4.87 | 0 | 0 |
+| ss_rc_low | 1.07 | 1.01 | 0.346 | 6.14 | 3.75 | 17.1 | 0 | 0 |
+| ff_rc_high | 0.690 | 0.642 | 0.182 | 3.88 | 3.59 | 3.54 | 0 | 0 |
+| tt_low_high | 0.897 | 0.807 | 0.304 | 5.28 | 3.10 | 22.4 | 0 | 0 |
+| tt_high_low | 0.734 | 0.712 | 0.214 | 3.72 | 4.27 | 4.59 | 0 | 0 |
+
+Third run, sweep bench, dead time against VCON (ns).
+
+| Crossing | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | Smallest step |
+|---|---|---|---|---|---|---|
+| sf_cold | 5.43 | 8.55 | 19.6 | 93.0 | 2181 | 3.12 |
+| fs_cold | 4.95 | 6.65 | 11.0 | 23.7 | 79.1 | 1.70 |
+| sf_hot_low | 5.82 | 8.21 | 14.4 | 34.9 | 157 | 2.38 |
+| fs_hot_low | 6.03 | 7.58 | 10.9 | 18.9 | 41.3 | 1.55 |
+| sf_hot_high | 4.05 | 4.86 | 6.53 | 10.3 | 20.0 | 0.804 |
+| fs_hot_high | 4.15 | 4.72 | 5.83 | 8.10 | 13.0 | 0.569 |
+| ff_hot_low | 5.15 | 6.63 | 10.0 | 18.5 | 44.8 | 1.47 |
+| ff_cold_high | 2.89 | 3.40 | 4.51 | 7.12 | 14.1 | 0.502 |
+| ss_rc_low | 6.13 | 8.26 | 13.5 | 29.4 | 105 | 2.13 |
+| ff_rc_high | 3.88 | 4.48 | 5.68 | 8.18 | 13.7 | 0.600 |
+| tt_low_high | 5.27 | 7.32 | 12.6 | 29.4 | 118 | 2.05 |
+| tt_high_low | 3.71 | 4.36 | 5.75 | 8.89 | 17.0 | 0.649 |
+
+Third run, burst and gated benches, counts, with the gated bench's longest wait from gate-ON to ready. The burst has 40 photons at every crossing. The gated photons fall into due, optional and forbidden classes by the pixel's own arming and release, so the split of optional and forbidden photons follows how fast the anode comes down after gate-ON.
+
+| Crossing | Burst avalanches | Burst pulses | Missed | Extra | Gated due | Optional | Forbidden | Gated pulses | Wait after gate-ON (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| sf_cold | 21 | 21 | 0 | 0 | 22 | 2 | 35 | 23 | 1.34 |
+| fs_cold | 23 | 23 | 0 | 0 | 23 | 1 | 35 | 24 | 1.49 |
+| sf_hot_low | 20 | 20 | 0 | 0 | 23 | 1 | 35 | 23 | 1.43 |
+| fs_hot_low | 20 | 20 | 0 | 0 | 23 | 1 | 35 | 23 | 1.58 |
+| sf_hot_high | 26 | 26 | 0 | 0 | 22 | 14 | 23 | 36 | 1.07 |
+| fs_hot_high | 26 | 26 | 0 | 0 | 23 | 13 | 23 | 36 | 1.15 |
+| ff_hot_low | 23 | 23 | 0 | 0 | 23 | 1 | 35 | 23 | 1.32 |
+| ff_cold_high | 29 | 29 | 0 | 0 | 23 | 13 | 23 | 36 | 0.86 |
+| ss_rc_low | 20 | 20 | 0 | 0 | 23 | 1 | 35 | 23 | 1.70 |
+| ff_rc_high | 28 | 28 | 0 | 0 | 23 | 13 | 23 | 36 | 1.01 |
+| tt_low_high | 23 | 23 | 0 | 0 | 23 | 1 | 35 | 23 | 1.40 |
+| tt_high_low | 29 | 29 | 0 | 0 | 23 | 13 | 23 | 36 | 1.09 |
+
+### Third run, ff_cold_high
+
+The first attempt of the third run met every row at eleven crossings. At ff_cold_high the operating point had RST, HOLD and DET high, the reset NMOS gate at 0.97 V and the anode at 1.87 V, a balance of the reset against its own release that the new qoff pull-down on the reset gate made reachable. The nodesets on ANODE, QG, DET and the timer were lost when ngspice fell back to gmin stepping. The transient left that point in about 2.5 ns and then ran a normal cycle, but the event and sweep benches refuse a run that does not start idle, so they gave no figure and the rows that they feed were not measured there. With the reset NMOS gate, HOLD and RST steered to 0 V as well, the operating point converges directly, and the repeated run above met every row at ff_cold_high. The event bench at tt gives the same figures to five digits with and without the added nodesets.
+
+## Second run
+
+Second run, extracted layout, on the revision that added the layout. Event bench, burst and gated counts, and the ratio from the sweep.
 
 | Crossing | Onset (ns), max 1.5 | Reset recovery (ns), max 3 | Release (ns), max 0.5 | Dead time at VCON 0.2 V (ns), max 10 | Undershoot (%), max 5 | Dead-time ratio, min 3 | Burst count error, 0 | Gated false pulses, 0 |
 |---|---|---|---|---|---|---|---|---|
@@ -163,6 +221,13 @@ The benches now steer DET and the timing node to 0 V as well, the timing node is
 
 ## Close margins
 
+In the third run, on the extracted layout:
+
+- The dead-time ratio is 3.13 against 3 at fs_hot_high, where the starving PMOS is fastest (16.1 ns at VCON 1.0 V in the second run, 13.0 ns now). The goal of 3.3 that holds the locked corners is not set at the crossings, and fs_hot_high is under it.
+- Undershoot is 4.27% against 5% at tt_high_low.
+- The dead time at VCON 1.0 V is 2181 ns at sf_cold, 0.82 us short of the sweep's 3 us stop.
+- Onset is at most 1.07 ns and the release at most 0.36 ns, against 1.5 and 0.5 ns.
+
 In the second run, on the extracted layout:
 
 - The dead time at VCON 1.0 V is 2870 ns at sf_cold, where the starving PMOS is slowest. The sweep stops at 3 us and fails there, so the margin is only 0.13 us. The ratio row itself is met by far (437), but a small change that slows the hold-off at this crossing would leave the sweep without a figure here.
@@ -172,4 +237,4 @@ In the second run, on the extracted layout:
 
 ## Not covered
 
-- Only the event, sweep, burst and gated benches were run at the crossings. Clocked, lockup, gatefall, mismatch, power and startup were not, except startup once at ff_cold_high in the first run. The lockup case, an avalanche held by the reset, is the slowest pulse of the design (1.88 ns after its onset at ss_hot, against the 2.0 ns window of the pulse counter). Outside the configuration, the lockup bench was run once with `signoff sim` at ss_rc_low, fs_hot_low and sf_hot_low on the extracted layout, and counted 0 at each. With its photon moved to 97% of VEX, in a scratch copy of the deck, the pulse came at most 1.88 ns after its onset (ss_rc_low).
+- Only the event, sweep, burst and gated benches were run at the crossings, in every run. Clocked, lockup, gatefall, mismatch, power and startup were not, except startup once at ff_cold_high in the first run. The lockup case, an avalanche held by the reset, is the slowest pulse of the design (1.88 ns after its onset at ss_hot, against the 2.0 ns window of the pulse counter). Outside the configuration, the lockup bench was run once with `signoff sim` at ss_rc_low, fs_hot_low and sf_hot_low on the extracted layout, and counted 0 at each. With its photon moved to 97% of VEX, in a scratch copy of the deck, the pulse came at most 1.88 ns after its onset (ss_rc_low).

@@ -139,7 +139,7 @@ Three sizings were tried, each judged on the extracted layout with `signoff sim`
 | 2 | 2 x 2.5 um MIM, ramp pull-up W 5.25, shifter pull-ups W 7, input NMOS W 3.5, release NMOS W 14 | 4.18 / 5.95 / 6.50 / 3.58 | 3.49 | the pull-ups overpowered the start-up preset, so the startup bench failed |
 | 3 | as 2, with the pull-ups at W 5, the preset at W 3 and the release NMOS back at W 12 | 4.22 / 5.96 / 6.55 / 3.63 | 3.45 | kept |
 
-Almost all of the gain came from the timer: the hold-off at typical fell from 3.12 to 2.39 ns, and it is 2.06 ns at ff_hot. The faster reset gate gave about 0.05 ns at typical. The W 2 NMOS that frees QG at each reset came after these tries, and the run of `signoff run signoff/baoqen.toml` on this revision gives 4.24 / 5.98 / 6.58 / 3.65 ns with a ratio of 3.43 at ff_hot, so all three goals are met.
+Almost all of the gain came from the timer: the hold-off at typical fell from 3.12 to 2.39 ns, and it is 2.06 ns at ff_hot. The faster reset gate gave about 0.05 ns at typical. The W 2 NMOS that frees QG at each reset came after these tries, and the run of `signoff run signoff/baoqen.toml` on this revision gives 4.24 / 5.98 / 6.58 / 3.65 ns with a ratio of 3.43 at ff_hot, so all three goals are met. At the crossings outside the four corners, which the goals do not cover, the ratio is narrowest at fs_hot_high, 3.13 against the limit of 3 (`make crossings` on this revision, `doc/crossings.md`).
 
 ## Dead time against VCON
 
