@@ -43,7 +43,7 @@ T {empties timer within 0.1 ns} 570 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 300 0 0 {name=Ctimer model=cap_mim_m3_1 W=2 L=2.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 270 0 1 {name=l21 sig_type=std_logic lab=timer}
 C {devices/lab_pin.sym} 500 330 0 1 {name=l22 sig_type=std_logic lab=VSS}
-T {smallest the layout draws, 2.4 ns at tt with VCON 0.2 V} 570 290 0 0 0.2 0.2 {}
+T {2.4 ns at tt with VCON 0.2 V} 570 290 0 0 0.2 0.2 {}
 T {and no less than 2 ns at ff_hot, which keeps the ratio} 570 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 480 0 0 {name=Cvcon model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 500 450 0 1 {name=l23 sig_type=std_logic lab=VCON}
