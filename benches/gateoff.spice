@@ -1,4 +1,4 @@
-* Baoqen gateoff: GATE falls on an idle pixel, which the forced quench must park at VEX
+* Baoqen gateoff: GATE falls on an idle pixel, which the forced quench must detect and park at VEX
 
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/supplies.spice
@@ -21,9 +21,10 @@ tran 1p 40n 0 20p
 
 let anode = v(xpix.anode)
 let gate = v(xpix.gate)
+let det = v(xpix.xdut.det)
 set wr_singlescale
 set wr_vecnames
-wrdata gateoff.dat gate anode vdd vex
+wrdata gateoff.dat gate anode det vdd vex
 quit
 .endc
 .end

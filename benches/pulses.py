@@ -32,6 +32,7 @@ COLUMNS = {
     "burst": COUNT_COLUMNS,
     "clocked": COUNT_COLUMNS + ["crst", "gate"],
     "gated": ["time", "out", "iav", "ph", "anode", "rstx", "gate", "vdd", "vex"],
+    "gateshort": ["time", "out", "iav", "ph", "anode", "rstx", "gate", "vdd", "vex"],
     "startup": COUNT_COLUMNS + ["ivex", "ihv"],
     "power": COUNT_COLUMNS + ["ivdd", "ivex"],
 }
@@ -447,6 +448,50 @@ def run_gated(records):
     return 0
 
 
+# Short gate-OFF windows. Each pulse is matched to the latest avalanche in the match window
+# before it. A pulse with no avalanche of its own is a dark pulse, one whose avalanche started
+# while GATE was low is a gate-OFF pulse, and a due photon without a pulse is missed. All three
+# are false.
+def run_gateshort(records):
+    totals = {"photons": 0, "avalanches": 0, "pulses": 0, "due": 0,
+              "dark_pulses": 0, "gate_off_pulses": 0, "missed_due": 0}
+    try:
+        start = window_start(records)
+    except InputError as error:
+        print(f"pulses.py: {error}", file=sys.stderr)
+        return 2
+    for record in records:
+        avalanche_times = onsets(record)
+        pulse_times = output_pulses(record)
+        totals["photons"] += len(photons(record))
+        totals["avalanches"] += len(avalanche_times)
+        totals["pulses"] += len(pulse_times)
+
+        taken = set()
+        for pulse in pulse_times:
+            earlier = [onset for onset in avalanche_times
+                       if pulse - MATCH_WINDOW <= onset <= pulse]
+            if not earlier or earlier[-1] in taken:
+                totals["dark_pulses"] += 1
+                continue
+            taken.add(earlier[-1])
+            if not gate_on(record, earlier[-1]):
+                totals["gate_off_pulses"] += 1
+
+        for time, kind in classify(record):
+            if kind != "due":
+                continue
+            totals["due"] += 1
+            if not any(time <= pulse <= time + MATCH_WINDOW for pulse in pulse_times):
+                totals["missed_due"] += 1
+    totals["false_pulses"] = (totals["dark_pulses"] + totals["gate_off_pulses"]
+                              + totals["missed_due"])
+    report(totals)
+    if start is not None:
+        print(f"window_start_ns = {start / NS:.4f}")
+    return 0
+
+
 def main(arguments):
     if len(arguments) < 2:
         print("usage: pulses.py BENCH FILE [FILE ...]", file=sys.stderr)
@@ -464,6 +509,8 @@ def main(arguments):
 
     if bench == "gated":
         return run_gated(records)
+    if bench == "gateshort":
+        return run_gateshort(records)
     return run_counting(bench, records)
 
 

@@ -89,16 +89,20 @@ def mismatch(record):
 
 
 # The forced quench must bring an idle anode up to VEX once GATE falls, or a photon in
-# gate-OFF still starts an avalanche.
+# gate-OFF still starts an avalanche. DET must rise well inside the shortest gate-OFF, so
+# that gate-ON finds the pixel detected and resets it before it arms.
 def gateoff(record):
     vdd, vex = supply(record, "vdd"), supply(record, "vex")
     if record["anode"][0] >= ARMED_FRACTION * vex:
         raise InputError(f"{record.name}: the anode is not idle at time zero "
                          f"({record['anode'][0]:.3f} V)")
+    if record["det"][0] >= vdd / 2:
+        raise InputError(f"{record.name}: DET is high at time zero ({record['det'][0]:.3f} V)")
     fall = crossing(record, record["gate"], vdd / 2, False, record.time[0], "the GATE fall")
+    detected = crossing(record, record["det"], vdd / 2, True, fall, "the DET rise")
     parked = crossing(record, record["anode"], vex - PARKED_MARGIN, True, fall,
                       "the anode parked at VEX")
-    return {"park_ns": (parked - fall) / NS}
+    return {"det_ns": (detected - fall) / NS, "park_ns": (parked - fall) / NS}
 
 
 COLUMNS = {
@@ -106,7 +110,7 @@ COLUMNS = {
     "sweep": ["time", "vex"] + [f"{name}{pixel + 1}" for pixel in range(len(SWEEP_VCON))
                                 for name in ("iav", "anode", "rstx")],
     "mismatch": ["time", "iav", "anode", "rstx", "vex"],
-    "gateoff": ["time", "gate", "anode", "vdd", "vex"],
+    "gateoff": ["time", "gate", "anode", "det", "vdd", "vex"],
 }
 BENCHES = {"event": event, "sweep": sweep, "mismatch": mismatch, "gateoff": gateoff}
 

@@ -10,7 +10,7 @@ namespace eval anode {
     # so a wide one is drawn as single-finger copies instead.
     variable sizes {
         pquench.XMLOAD          {nfet_g5v0d10v5 0.42 10   1}
-        aquench.XMQUENCH        {pfet_g5v0d10v5 1    0.5  1}
+        aquench.XMQUENCH        {pfet_g5v0d10v5 2    0.5  2}
         sense.XMPSENSE          {pfet_g5v0d10v5 7    0.5  3}
         sense.XMNSENSE          {nfet_g5v0d10v5 2    0.5  1}
         sense.XMPVEXOK          {pfet_g5v0d10v5 48   0.5  18}
@@ -50,7 +50,7 @@ namespace eval anode {
         resetdrv.XMPQOFFVDD     {pfet_g5v0d10v5 0.42 0.5  1}
         resetdrv.XMNQOFF        {nfet_g5v0d10v5 1    0.5  1}
         resetdrv.XMNQOFFVDD     {nfet_g5v0d10v5 1    0.5  1}
-        resetdrv.XMNGATEOFF     {nfet_g5v0d10v5 3    0.5  1}
+        resetdrv.XMNGATEOFF     {nfet_g5v0d10v5 6    0.5  2}
         resetdrv.XMPVDDWEAK     {pfet_g5v0d10v5 0.42 20   1}
         resetdrv.XMNVDDSENSE    {nfet_g5v0d10v5 0.42 0.5  1}
         resetdrv.XMPNOVDDB      {pfet_g5v0d10v5 0.42 0.5  1}
@@ -441,7 +441,7 @@ proc anode::draw {x0 y0} {
     # of the shifter's inverter PMOS over its NMOS drain, the QG drain of the sense
     # PMOS over the gate-OFF NMOS drain, and the gate-OFF PMOS over their NMOS.
     set over_rstxb [expr {[strip_offset resetdrv.XMNRSTXB 0] - [strip_offset resetdrv.XMPRSTXB 1]}]
-    set over_qg [expr {[footprint sense.XMNSENSE] + 0.03 + [strip_offset resetdrv.XMNGATEOFF 0]
+    set over_qg [expr {[footprint sense.XMNSENSE] + 0.03 + [strip_offset resetdrv.XMNGATEOFF 1]
         - [strip_offset sense.XMPSENSE 1]}]
     set sense_n {sense.XMNSENSE resetdrv.XMNGATEOFF sense.XMNDET sense.XMNNOVEX sense.XMNNOVDD}
     set goff_n {resetdrv.XMNGOFFX resetdrv.XMNGOFFXB resetdrv.XMNGOFFPRESET resetdrv.XMNQOFF
@@ -521,7 +521,7 @@ proc anode::draw {x0 y0} {
         pquench.XMLOAD odd  sense.XMNVEXSENSE odd
         resetdrv.XMNRESET even  resetdrv.XMNRSTX even  resetdrv.XMNRSTPRESET odd
         resetdrv.XMNQOFFRST even
-        resetdrv.XMNRSTXB odd  sense.XMNSENSE even  resetdrv.XMNGATEOFF odd  sense.XMNDET even
+        resetdrv.XMNRSTXB odd  sense.XMNSENSE even  resetdrv.XMNGATEOFF even  sense.XMNDET even
         sense.XMNNOVEX odd  sense.XMNNOVDD odd  resetdrv.XMNGOFFX even  resetdrv.XMNGOFFXB odd
         resetdrv.XMNGOFFPRESET odd  resetdrv.XMNQOFFVDD odd  resetdrv.XMNVDDSENSE odd
         resetdrv.XMNNOVDDB even  resetdrv.XMNNOVDD even
@@ -582,9 +582,9 @@ proc anode::draw {x0 y0} {
     # QG
     set y [expr {[bottom sense.XMNSENSE] + 1.205}]
     set xn [strip sense.XMNSENSE 1]
-    set xo [strip resetdrv.XMNGATEOFF 0]
+    set xo [strip resetdrv.XMNGATEOFF 1]
     sd_via sense.XMNSENSE 1 $y h
-    sd_via resetdrv.XMNGATEOFF 0 $y h
+    sd_via resetdrv.XMNGATEOFF 1 $y h
     hwire metal2 $y $xn $xo
     set xs [strip sense.XMPSENSE 1]
     set ys [expr {[get aquench.XMQUENCH ygate] + 0.075}]
@@ -879,8 +879,10 @@ proc anode::draw {x0 y0} {
     set y [get resetdrv.XMPQOFFVDD yd]
     sd_via resetdrv.XMPQOFFVDD 0 $y h
     hwire metal2 $y [strip resetdrv.XMPQOFF 1] [strip resetdrv.XMPQOFFVDD 0]
+    # The gate-OFF NMOS is reached on its second gate, clear of the QG riser over its
+    # middle drain.
     set xs [bus $t_qoff [list [list sd resetdrv.XMPQOFF 1 $y h] {sd resetdrv.XMNQOFF 0} \
-        {gate resetdrv.XMNGATEOFF 0.125}]]
+        {gate resetdrv.XMNGATEOFF 0.915}]]
     # The reset's qoff pull-down rises beside its drain, clear of the novex via stack.
     lassign [sd_via resetdrv.XMNQOFFRST 1] x y
     set x [expr {$x + 0.12}]

@@ -429,6 +429,75 @@ class GatedTest(PulsesTestCase):
         self.assertEqual(self.figures("gated", waveforms)["false_pulses"], 1)
 
 
+class GateShortTest(PulsesTestCase):
+    def windows(self):
+        """GATE low for 4 ns from 30 and from 70 ns."""
+        waveforms = Waveforms(stop=100.0)
+        for fall in (30.0, 70.0):
+            waveforms.trapezoid("gate", fall - 0.05, fall + 0.05, fall + 3.95, fall + 4.05, -1.8)
+        return waveforms
+
+    def test_quiet_windows(self):
+        figures = self.figures("gateshort", self.windows())
+        self.assertEqual((figures["pulses"], figures["false_pulses"]), (0, 0))
+
+    def test_dark_pulse(self):
+        figures = self.figures("gateshort", self.windows().pulse(35.6))
+        self.assertEqual((figures["dark_pulses"], figures["gate_off_pulses"],
+                          figures["false_pulses"]), (1, 0, 1))
+
+    def test_avalanche_before_the_rise(self):
+        waveforms = self.windows().photon(33.88).avalanche(33.9).pulse(34.5)
+        figures = self.figures("gateshort", waveforms)
+        self.assertEqual((figures["dark_pulses"], figures["gate_off_pulses"],
+                          figures["false_pulses"]), (0, 1, 1))
+
+    def test_avalanche_after_the_rise(self):
+        waveforms = self.windows().photon(34.08).avalanche(34.1).pulse(34.7)
+        self.assertEqual(self.figures("gateshort", waveforms)["false_pulses"], 0)
+
+    def test_latest_avalanche_is_taken(self):
+        # a gate-OFF onset and then a gate-ON one before the pulse, and the reverse
+        off_then_on = self.windows().avalanche(33.5).avalanche(34.2).pulse(34.8)
+        on_then_off = self.windows().avalanche(69.5).avalanche(70.3).pulse(70.9)
+        figures = self.figures("gateshort", off_then_on)
+        self.assertEqual((figures["avalanches"], figures["gate_off_pulses"]), (2, 0))
+        figures = self.figures("gateshort", on_then_off)
+        self.assertEqual((figures["avalanches"], figures["gate_off_pulses"]), (2, 1))
+
+    def test_match_window(self):
+        inside = self.windows().avalanche(40.0).pulse(41.9)
+        outside = self.windows().avalanche(40.0).pulse(42.1)
+        self.assertEqual(self.figures("gateshort", inside)["dark_pulses"], 0)
+        self.assertEqual(self.figures("gateshort", outside)["dark_pulses"], 1)
+
+    def test_one_pulse_per_avalanche(self):
+        waveforms = self.windows().avalanche(40.0).pulse(40.6, width=0.5).pulse(41.5)
+        figures = self.figures("gateshort", waveforms)
+        self.assertEqual((figures["dark_pulses"], figures["false_pulses"]), (1, 1))
+
+    def test_due_photon(self):
+        counted_photon = self.windows().photon(50.0).avalanche(50.02).pulse(50.6)
+        missed_photon = self.windows().photon(50.0)
+        self.assertEqual(self.figures("gateshort", counted_photon)["false_pulses"], 0)
+        figures = self.figures("gateshort", missed_photon)
+        self.assertEqual((figures["due"], figures["missed_due"], figures["false_pulses"]),
+                         (1, 1, 1))
+
+    def test_photon_in_gate_off_is_not_due(self):
+        figures = self.figures("gateshort", self.windows().photon(32.0))
+        self.assertEqual((figures["photons"], figures["due"], figures["false_pulses"]), (1, 0, 0))
+
+    def test_records_are_summed(self):
+        figures = self.figures("gateshort", self.windows().pulse(35.6), self.windows().pulse(75.6))
+        self.assertEqual(figures["dark_pulses"], 2)
+
+    def test_missing_gate_column(self):
+        columns = [name for name in ALL_COLUMNS if name != "gate"]
+        figures, _ = self.assertFails("gateshort", self.save(self.windows(), columns), code=2)
+        self.assertEqual(figures, {})
+
+
 # BAD INPUT
 
 class InputTest(PulsesTestCase):

@@ -184,11 +184,13 @@ class MismatchTest(TimingTestCase):
 
 # GATE-OFF
 
-def gateoff_signals(fall=5.0, parked=12.0):
-    """GATE falls at fall (ns) and the idle anode climbs through VEX - 0.1 V at parked."""
+def gateoff_signals(fall=5.0, detected=7.0, parked=12.0):
+    """GATE falls at fall (ns), DET rises through VDD/2 at detected, and the idle anode climbs
+    through VEX - 0.1 V at parked."""
     return {
         "gate": ramp([(0, VDD), (fall - 0.05, VDD), (fall + 0.05, 0)]),
         "anode": ramp([(0, 0), (fall + 1.0, 0), (parked, VEX - 0.1), (parked + 1.0, VEX)]),
+        "det": ramp([(0, 0), (detected - 0.1, 0), (detected + 0.1, VDD)]),
         "vdd": ramp([(0, VDD)]),
         "vex": ramp([(0, VEX)]),
     }
@@ -200,8 +202,32 @@ class GateOffTest(TimingTestCase):
         self.assertAlmostEqual(figures["park_ns"], 7.0, places=2)
 
     def test_counts_from_the_gate_fall(self):
-        figures = self.figures("gateoff", gateoff_signals(fall=8.0, parked=12.0))
+        figures = self.figures("gateoff", gateoff_signals(fall=8.0, detected=9.0, parked=12.0))
         self.assertAlmostEqual(figures["park_ns"], 4.0, places=2)
+
+    def test_det_time(self):
+        figures = self.figures("gateoff", gateoff_signals(fall=5.0, detected=7.2, parked=12.0))
+        self.assertAlmostEqual(figures["det_ns"], 2.2, places=2)
+        self.assertAlmostEqual(figures["park_ns"], 7.0, places=2)
+
+    def test_det_counts_from_the_gate_fall(self):
+        figures = self.figures("gateoff", gateoff_signals(fall=6.1, detected=7.2, parked=12.0))
+        self.assertAlmostEqual(figures["det_ns"], 1.1, places=2)
+
+    def test_det_never_rises(self):
+        signals = gateoff_signals()
+        signals["det"] = ramp([(0, 0)])
+        self.assertFails("gateoff", write(self.path(), signals))
+
+    def test_det_high_from_the_start(self):
+        signals = gateoff_signals()
+        signals["det"] = ramp([(0, VDD)])
+        self.assertFails("gateoff", write(self.path(), signals))
+
+    def test_det_column_missing(self):
+        signals = gateoff_signals()
+        del signals["det"]
+        self.assertFails("gateoff", write(self.path(), signals))
 
     def test_anode_never_parked(self):
         signals = gateoff_signals()

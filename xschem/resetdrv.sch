@@ -119,12 +119,12 @@ C {devices/lab_pin.sym} 1320 850 0 1 {name=l106 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 820 0 1 {name=l107 sig_type=std_logic lab=qoffdn}
 C {devices/lab_pin.sym} 1320 880 0 1 {name=l108 sig_type=std_logic lab=VSS}
 T {GATE-OFF PULL-DOWN} 1840 560 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 730 0 0 {name=MNGATEOFF W=3 L=0.5 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1900 730 0 0 {name=MNGATEOFF W=6 L=0.5 nf=2 mult=1 ad=0.87 as=1.74 pd=6.58 ps=13.16 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 730 0 0 {name=l109 sig_type=std_logic lab=qoff}
 C {devices/lab_pin.sym} 1920 730 0 1 {name=l110 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1920 700 0 1 {name=l111 sig_type=std_logic lab=QG}
 C {devices/lab_pin.sym} 1920 760 0 1 {name=l112 sig_type=std_logic lab=VSS}
-T {beats the W 7 sense PMOS, parks an idle anode} 2010 710 0 0 0.25 0.25 {}
+T {takes QG low against the W 7 sense PMOS within 1.5 ns of GATE falling} 2010 710 0 0 0.25 0.25 {}
 T {VDD-ABSENT DETECTOR} -60 1100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 1180 0 0 {name=MPVDDWEAK W=0.42 L=20 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -20 1180 0 0 {name=l113 sig_type=std_logic lab=VDD}

@@ -116,3 +116,21 @@ write("clocked.spice", lines, photons[-1] + 30)
 # POWER
 photons = [10.0 + 20.0 * index for index in range(12)]
 write("power.spice", photon_source(photons), photons[-1] + 20)
+
+# SHORT GATE-OFF
+# Time-gated with a 4 ns bit, WIDTH 2 and PHASE 0, so GATE is off for bit 3 of each 16 ns frame.
+# Each frame carries one photon at an offset from the GATE rise that ends the one-bit gate-OFF,
+# and one due photon 4 ns into the window. Times are given against the nominal clock edges, and
+# the bench delays the list by the measured clock-to-GATE delay.
+SHORT_BIT = 4.0
+SHORT_FRAME = 4 * SHORT_BIT
+RISE_OFFSETS = [-3.0, -2.0, -1.0, -0.6, -0.4, -0.3, -0.2, -0.15, -0.1, -0.05, 0.0, 0.1, 0.3]
+DUE_AFTER_RISE = 4.0
+first_short_rise = first_bit(SHORT_BIT) + SHORT_FRAME
+photons = []
+for frame, offset in enumerate(RISE_OFFSETS):
+    rise = first_short_rise + frame * SHORT_FRAME
+    photons += [rise + offset, rise + DUE_AFTER_RISE]
+lines = photon_source(photons, "ph_cases", delay="case_delay") + clock_lines(SHORT_BIT)
+lines += [f".param first_short_rise={first_short_rise:g}e-9"]
+write("gateshort.spice", lines, photons[-1] + 10)
