@@ -70,7 +70,7 @@ ook:
 	python3 model/ook.py
 
 # SEQUENCER NETLIST
-# The routed sequencer as a subcircuit of kit cells, which the clocked and gated benches
+# The routed sequencer as a subcircuit of kit cells, which the clocked, gated and gateshort benches
 # simulate, so that the transistors run the netlist that the flow timed. Pins are connected by
 # name against the kit's .subckt lines, because Yosys's own SPICE writer guesses the pin order and
 # leaves out the supplies. The subcircuit's ports are clk rst_n mode_1 mode_0 width_1 width_0

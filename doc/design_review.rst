@@ -5,7 +5,7 @@ The plan was reviewed before any design work by readers who had no part in it an
 the requirements and the plan. Findings R1 to R10 came from the first review, S1 to S5 from a second
 reading of the plan, L1 to L6 from a review of the first circuit, run at all four corners on the
 schematic, and of the updated plan, and M1 to M5 from a review of the drawn front end, of the margin
-plan, of the counting model and of the pixel row. Each row gives the failing case, its severity, the fix or the reason for none, and
+plan, of the counting model and of the pixel row. G1 came later, from a bench of short gate-OFF windows. Each row gives the failing case, its severity, the fix or the reason for none, and
 the bench or test of this project that covers it. Where the covering part is not built yet, the row
 says so and the part stands in ``signoff/pending``.
 
@@ -234,3 +234,9 @@ says so and the part stands in ``signoff/pending``.
      - The pair bench sweeps all sixteen states and both orders. The budget is 0.6 ns, and the
        loss is the lost share of spacings averaged over the states.
      - The pixel row's pair bench, which is not built yet. The row stands in ``signoff/pending``.
+   * - G1
+     - A one-bit gate-OFF left DET low, so gate-ON armed a rising anode and OUT pulsed with no
+       photon at ss.
+     - high
+     - Gate-OFF NMOS W 6 and quench PMOS W 2.
+     - The gateshort bench at every corner.

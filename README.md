@@ -19,7 +19,7 @@ Baoqen is the quench-and-reset front end of one SPAD pixel for a single-photon o
 
 A SystemVerilog sequencer (`rtl/sequencer.sv`) makes GATE and CRST from the bit clock for the clock-driven and time-gated modes, and goes through the stock OpenROAD flow (`flow/`). A timed SystemVerilog model of the pixel (`model/pixel.sv`), fitted to the extracted front end at each corner, stands for the pixel in chip simulations.
 
-The leaf blocks are xschem schematics in `xschem/`, and the top (`spice/frontend.spice`) is hand-written SPICE. The whole front end is drawn as one Magic cell by `layout/frontend.tcl`, which stands the logic side (`layout/logic.tcl`) directly on the anode side (`layout/anode.tcl`). Both place and wire their devices from size tables, with the shapes and vias of `layout/draw.tcl`. The drawn cell is 2049 um2 (45.9 um by 44.6 um, `frontend.area_um2` from `signoff run signoff/frontend.toml` on this revision). The datasheet is `doc/datasheet.md`.
+The leaf blocks are xschem schematics in `xschem/`, and the top (`spice/frontend.spice`) is hand-written SPICE. The whole front end is drawn as one Magic cell by `layout/frontend.tcl`, which stands the logic side (`layout/logic.tcl`) directly on the anode side (`layout/anode.tcl`). Both place and wire their devices from size tables, with the shapes and vias of `layout/draw.tcl`. The drawn cell is 2084 um2 (46.7 um by 44.6 um, `frontend.area_um2` from `signoff run signoff/frontend.toml` on this revision). The datasheet is `doc/datasheet.md`.
 
 ![Layout of the front end](doc/frontend_layout.png)
 
@@ -29,26 +29,29 @@ Every transistor figure below comes from the extracted layout (Magic, capacitanc
 
 | Row (bench) | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| Dead time at VCON 0.2 V (event), ns | at most 10 | 4.24 | 5.98 | 6.58 | 3.65 | extracted |
-| Dead time at VCON 0.2 V, stretch (event), ns | at most 5 at tt | 4.24 |  |  |  | extracted |
-| Dead time ratio, VCON 1.0 V over 0.2 V (sweep) | at least 3 | 8.50 | 154 | 17.6 | 3.43 | extracted |
-| Smallest dead-time step over the VCON sweep (sweep), ns | at least 0.01 at tt | 1.11 |  |  |  | extracted |
-| Onset to output edge (event), ns | at most 1.5 | 0.796 | 1.01 | 1.07 | 0.690 | extracted |
-| Reset start to anode armed (event), ns | at most 3 | 0.717 | 0.874 | 1.01 | 0.642 | extracted |
-| Anode armed to reset released (event, `frontend.toml`), ns | at most 0.5 | 0.235 | 0.356 | 0.346 | 0.182 | extracted |
-| Anode undershoot after the reset (event), % of VEX | at most 5 | 3.72 | 3.01 | 3.75 | 3.60 | extracted |
+| Dead time at VCON 0.2 V (event), ns | at most 10 | 4.27 | 6.01 | 6.63 | 3.69 | extracted |
+| Dead time at VCON 0.2 V, stretch (event), ns | at most 5 at tt | 4.27 |  |  |  | extracted |
+| Dead time ratio, VCON 1.0 V over 0.2 V (sweep) | at least 3 | 8.45 | 154 | 17.5 | 3.41 | extracted |
+| Smallest dead-time step over the VCON sweep (sweep), ns | at least 0.01 at tt | 1.12 |  |  |  | extracted |
+| Onset to output edge (event), ns | at most 1.5 | 0.813 | 1.02 | 1.09 | 0.706 | extracted |
+| Reset start to anode armed (event), ns | at most 3 | 0.729 | 0.885 | 1.03 | 0.656 | extracted |
+| Anode armed to reset released (event, `frontend.toml`), ns | at most 0.5 | 0.239 | 0.359 | 0.349 | 0.184 | extracted |
+| Anode undershoot after the reset (event), % of VEX | at most 5 | 3.69 | 3.00 | 3.72 | 3.55 | extracted |
 | Photon burst, count error (burst) | 0 | 0 | 0 | 0 | 0 | extracted |
 | Gated mode, false pulses (gated, sequencer netlist) | 0 | 0 | 0 | 0 | 0 | extracted |
-| GATE falling to the anode parked at VEX (gateoff), ns | at most 12 | 7.30 | 7.23 | 9.63 | 7.10 | extracted |
+| One-bit gate-OFF at 4 and 5 ns bits, pulses with no avalanche (gateshort, sequencer netlist) | 0 | 0 | 0 | 0 | 0 | extracted |
+| One-bit gate-OFF, false pulses with photons across the GATE rise (gateshort, sequencer netlist) | 0 | 0 | 0 | 0 | 0 | extracted |
+| GATE falling to DET rising (gateoff), ns | at most 3 | 1.50 | 2.17 | 2.18 | 1.22 | extracted |
+| GATE falling to the anode parked at VEX (gateoff), ns | at most 12 | 3.49 | 3.57 | 4.67 | 3.23 | extracted |
 | Start-up in either ramp order, count error (startup) | 0 | 0 | 0 | 0 | 0 | extracted |
-| Dead-time sigma over mean at VCON 0.6 V, 50 samples (mismatch) | at most 4% at tt | 0.91% |  |  |  | extracted |
-| Power at 50 Mcount/s (power), uW | at most 350 at tt | 153 |  |  |  | extracted |
+| Dead-time sigma over mean at VCON 0.6 V, 50 samples (mismatch) | at most 4% at tt | 0.89% |  |  |  | extracted |
+| Power at 50 Mcount/s (power), uW | at most 350 at tt | 160 |  |  |  | extracted |
 | Clock-driven at VCON 1.0 V, count error (clocked, sequencer netlist) | 0 | 0 | 0 | 0 | 0 | extracted |
 | Photon during the reset, count error (lockup) | 0 | 0 | 0 | 0 | 0 | extracted |
 | GATE falling across a reset, count error (gatefall) | 0 | 0 | 0 | 0 | 0 | extracted |
-| Model against transistors at VCON 0.6 V (model), % | within 10 | -0.438 | -0.914 | -0.637 | -0.072 | model and extracted |
-| Model's own dead-time ratio, 1.0 V over 0.2 V (model) | at least 3 | 8.50 | 155 | 17.7 | 3.43 | model |
-| Model against transistors, pulse counts on seeded Poisson trains at 0.3, 1 and 4 photons/ns (counting), % | within 3 | 0 | +1.12 | 0 | -0.870 | model and extracted |
+| Model against transistors at VCON 0.6 V (model), % | within 10 | -0.401 | -1.07 | -0.632 | -0.098 | model and extracted |
+| Model's own dead-time ratio, 1.0 V over 0.2 V (model) | at least 3 | 8.45 | 154 | 17.6 | 3.41 | model |
+| Model against transistors, pulse counts on seeded Poisson trains at 0.3, 1 and 4 photons/ns (counting), % | within 3 | -0.735 | +1.06 | 0 | -0.645 | model and extracted |
 | Model rate error, 100,000 counts (model_rate), % | within 2 | 0.0827 |  |  |  | model |
 | Sequencer bench, failed checks (sequencer) | 0 | 0 |  |  |  | RTL and model |
 | Unknown outputs after reset (sequencer_reset) | 0 | 0 |  |  |  | RTL and routed netlist |
@@ -57,9 +60,9 @@ Every transistor figure below comes from the extracted layout (Magic, capacitanc
 | Sequencer hold slack, fast corners, 5% derate (flow), ns | at least 0 | 0.137 |  |  |  | routed |
 | Sequencer routing violations (flow) | 0 | 0 |  |  |  | routed |
 
-The design is held to goals tighter than the specification, which the same run checks: dead time at VCON 0.2 V at most 4.5 ns at tt (4.24) and at most 7.0 ns at every corner (6.58 at ss_hot), the VCON ratio at least 3.3 at every corner (3.43 at ff_hot), and a drawn cell of at most 2100 um2 (2049, `signoff/frontend.toml`). All four are met.
+The design is held to goals tighter than the specification, which the same run checks: dead time at VCON 0.2 V at most 4.5 ns at tt (4.27) and at most 7.0 ns at every corner (6.63 at ss_hot), the VCON ratio at least 3.3 at every corner (3.41 at ff_hot), and a drawn cell of at most 2100 um2 (2084, `signoff/frontend.toml`). All four are met.
 
-Dead time runs from the avalanche onset to the later of the anode back within 5% of VEX and the reset NMOS gate below 20% of VEX. In the clocked and gated benches GATE and CRST come from the sequencer that the flow routed, as a netlist of kit cells. The planted faults of the hold-off timer (two rows), the sense stage's VEX-absent detector, the sequencer and the layout are each caught by their rows. Two planted sense-stage slips that the drawn layout does not let through to the simulation are listed as misses in `signoff/pending`, beside the pixel row, which is not built yet. The crossings of the supply, temperature and process ranges are recorded in `doc/crossings.md`, the OOK record of the model in `doc/ook.md`, and the datasheet in `doc/datasheet.md`.
+Dead time runs from the avalanche onset to the later of the anode back within 5% of VEX and the reset NMOS gate below 20% of VEX. In the clocked, gated and gateshort benches GATE and CRST come from the sequencer that the flow routed, as a netlist of kit cells. The planted faults of the hold-off timer (two rows), the sense stage's VEX-absent detector, the sequencer and the layout are each caught by their rows. Two planted sense-stage slips that the drawn layout does not let through to the simulation are listed as misses in `signoff/pending`, beside the pixel row, which is not built yet. The crossings of the supply, temperature and process ranges are recorded in `doc/crossings.md`, the OOK record of the model in `doc/ook.md`, and the datasheet in `doc/datasheet.md`.
 
 ## Set-up
 

@@ -1,16 +1,17 @@
 # Crossing runs
 
-The front end is closed at four locked corners (tt, ss_cold, ss_hot and ff_hot). The specification's ranges (VDD 1.62 to 1.98 V, VEX 3.0 to 3.6 V, -20 to 85 C) also allow points that none of those corners takes, such as a skewed process, a low VDD with a high VEX, or passives that move against the transistors. We ran the four shortest benches (event, sweep, burst and gated) once at twelve of these crossings, against the same limits as the locked rows.
+The front end is closed at four locked corners (tt, ss_cold, ss_hot and ff_hot). The specification's ranges (VDD 1.62 to 1.98 V, VEX 3.0 to 3.6 V, -20 to 85 C) also allow points that none of those corners takes, such as a skewed process, a low VDD with a high VEX, or passives that move against the transistors. We ran the shortest benches (event, sweep, burst and gated) at twelve of these crossings, and in the fourth run also the gateshort bench, at fourteen crossings, against the same limits as the locked rows.
 
 ## Runs
 
-The run was made twice with `make crossings`, which builds the front end and runs `signoff run benches/crossings.toml`.
+The first three runs were made with `make crossings`, which builds the front end and runs `signoff run benches/crossings.toml`.
 
 - The first run, on 2026-12-20 at revision 5efb807, simulated the schematic netlists with the estimated wire loads, before the front end was drawn. It took 5 min 46 s on the machine's 8 cores and ended SIGNOFF FAIL, with 5 of 8 rows met. All three misses were at ff_cold_high, and came from the benches' operating point (see First run below).
 - The second run, on 2026-12-20 on the revision that adds the layout, simulated the netlist that Magic extracts from the drawn front end (capacitance only), with the kit's own layout of the inverter that loads OUT. It took 9 min 24 s and ended SIGNOFF PASS, with all 8 rows met at all twelve crossings. Its figures are under Second run below.
-- The third run, on 2026-12-21 on this revision, simulated the extracted layout after the dead time was shortened and the reset was made to free QG, with the gated bench taking GATE and CRST from the routed sequencer's netlist, whose kit cells are loaded from the kit's own layout. Its first attempt took 23 min and ended SIGNOFF FAIL. Every row was met at eleven crossings, but at ff_cold_high the event and sweep benches gave no figure, because the operating point came out halfway through a reset (see Third run, ff_cold_high, below). The benches now steer the reset NMOS gate, HOLD and RST as well, and the run was repeated on that revision. It took 32 min 21 s and ended SIGNOFF PASS, with all 8 rows met at all twelve crossings. Its figures are the Results below.
+- The third run, on 2026-12-21 on the revision before this one, simulated the extracted layout after the dead time was shortened and the reset was made to free QG, with the gated bench taking GATE and CRST from the routed sequencer's netlist, whose kit cells are loaded from the kit's own layout. Its first attempt took 23 min and ended SIGNOFF FAIL. Every row was met at eleven crossings, but at ff_cold_high the event and sweep benches gave no figure, because the operating point came out halfway through a reset (see Third run at ff_cold_high, below). The benches now steer the reset NMOS gate, HOLD and RST as well, and the run was repeated on that revision. It took 32 min 21 s and ended SIGNOFF PASS, with all 8 rows met at all twelve crossings. Its figures are under Third run.
+- The fourth run, on 2026-12-21 on this revision, simulated the extracted layout after the gate-OFF pull-down and the quench PMOS were enlarged so that a one-bit gate-OFF gives no false pulse. It added the gateshort bench and two crossings, ss at VDD 1.62 V with VEX 3.0 V at -20 C and with VEX 3.6 V at 85 C, where a one-bit gate-OFF had given pulses with no photon before the change. Each of the five benches was run once with `signoff sim benches/crossings.toml BENCH` at all fourteen crossings, not with `make crossings`, so the lock check of the configuration was not run. Every row was met at every crossing. Its figures are the Results below.
 
-The configuration is kept out of signoff/, so CI does not run it. It includes neither limits file, because their corners would add up with the crossings. Its rows are copies of the locked rows onset, reset_recovery, deadtime_0v2, deadtime_ratio, function and gated, and of the project rows release and undershoot, with the same limits. Its lock check passed, with the note that the configuration includes no locked limits file and that its limits are therefore its own. The copies must be kept equal to the locked rows by hand.
+The configuration is kept out of signoff/, so CI does not run it. It includes neither limits file, because their corners would add up with the crossings. Its rows are copies of the locked rows onset, reset_recovery, deadtime_0v2, deadtime_ratio, function and gated, and of the project rows release, undershoot, gateshort_dark and gateshort, with the same limits. Its lock check passed, with the note that the configuration includes no locked limits file and that its limits are therefore its own. The copies must be kept equal to the locked rows by hand.
 
 ## Crossings
 
@@ -28,6 +29,8 @@ Where a crossing names no passives, res and cap follow the transistors (high wit
 | ff_cold_high | ff | 1.98 | 3.6 | -20 | low |
 | ss_rc_low | ss | 1.62 | 3.0 | 85 | low |
 | ff_rc_high | ff | 1.98 | 3.6 | 85 | high |
+| ss_cold_low | ss | 1.62 | 3.0 | -20 | high |
+| ss_hot_high | ss | 1.62 | 3.6 | 85 | high |
 | tt_low_high | tt | 1.62 | 3.6 | 27 | typical |
 | tt_high_low | tt | 1.98 | 3.0 | 27 | typical |
 
@@ -42,7 +45,85 @@ The names above are the kit's. Because each skewed point is run in both skews, n
 
 ## Results
 
-Third run, extracted layout, this revision. Event bench, burst and gated counts, and the ratio from the sweep.
+Fourth run, extracted layout, this revision. Event bench, burst, gated and gateshort counts, and the ratio from the sweep.
+
+| Crossing | Onset (ns), max 1.5 | Reset recovery (ns), max 3 | Release (ns), max 0.5 | Dead time at VCON 0.2 V (ns), max 10 | Undershoot (%), max 5 | Dead-time ratio, min 3 | Burst count error, 0 | Gated false pulses, 0 | Gateshort dark pulses, 0 | Gateshort false pulses, 0 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sf_cold | 0.959 | 0.729 | 0.274 | 5.46 | 3.19 | 400 | 0 | 0 | 0 | 0 |
+| fs_cold | 0.870 | 0.872 | 0.365 | 4.98 | 2.85 | 15.9 | 0 | 0 | 0 | 0 |
+| sf_hot_low | 0.984 | 0.871 | 0.273 | 5.86 | 3.72 | 26.7 | 0 | 0 | 0 | 0 |
+| fs_hot_low | 0.965 | 0.991 | 0.336 | 6.08 | 3.67 | 6.81 | 0 | 0 | 0 | 0 |
+| sf_hot_high | 0.768 | 0.674 | 0.194 | 4.09 | 3.52 | 4.91 | 0 | 0 | 0 | 0 |
+| fs_hot_high | 0.773 | 0.743 | 0.223 | 4.18 | 3.57 | 3.11 | 0 | 0 | 0 | 0 |
+| ff_hot_low | 0.867 | 0.835 | 0.255 | 5.19 | 3.75 | 8.63 | 0 | 0 | 0 | 0 |
+| ff_cold_high | 0.642 | 0.553 | 0.176 | 2.92 | 3.65 | 4.84 | 0 | 0 | 0 | 0 |
+| ss_rc_low | 1.09 | 1.03 | 0.349 | 6.19 | 3.72 | 17.0 | 0 | 0 | 0 | 0 |
+| ff_rc_high | 0.706 | 0.656 | 0.183 | 3.91 | 3.56 | 3.52 | 0 | 0 | 0 | 0 |
+| ss_cold_low | 1.06 | 0.915 | 0.344 | 6.06 | 3.69 | 152 | 0 | 0 | 0 | 0 |
+| ss_hot_high | 1.05 | 0.978 | 0.368 | 6.56 | 3.03 | 17.7 | 0 | 0 | 0 | 0 |
+| tt_low_high | 0.915 | 0.819 | 0.306 | 5.31 | 3.08 | 22.2 | 0 | 0 | 0 | 0 |
+| tt_high_low | 0.751 | 0.726 | 0.217 | 3.75 | 4.24 | 4.55 | 0 | 0 | 0 | 0 |
+
+Fourth run, sweep bench, dead time against VCON (ns).
+
+| Crossing | 0.2 V | 0.4 V | 0.6 V | 0.8 V | 1.0 V | Smallest step |
+|---|---|---|---|---|---|---|
+| sf_cold | 5.46 | 8.58 | 19.6 | 93.0 | 2180 | 3.12 |
+| fs_cold | 4.98 | 6.68 | 11.0 | 23.8 | 79.1 | 1.70 |
+| sf_hot_low | 5.87 | 8.25 | 14.4 | 34.9 | 157 | 2.38 |
+| fs_hot_low | 6.07 | 7.62 | 11.0 | 18.9 | 41.4 | 1.55 |
+| sf_hot_high | 4.09 | 4.89 | 6.56 | 10.3 | 20.1 | 0.805 |
+| fs_hot_high | 4.18 | 4.75 | 5.86 | 8.13 | 13.0 | 0.568 |
+| ff_hot_low | 5.19 | 6.67 | 10.0 | 18.5 | 44.8 | 1.48 |
+| ff_cold_high | 2.92 | 3.42 | 4.53 | 7.14 | 14.1 | 0.502 |
+| ss_rc_low | 6.18 | 8.30 | 13.6 | 29.5 | 105 | 2.12 |
+| ff_rc_high | 3.91 | 4.51 | 5.71 | 8.21 | 13.7 | 0.603 |
+| ss_cold_low | 6.06 | 9.10 | 18.7 | 67.9 | 923 | 3.04 |
+| ss_hot_high | 6.55 | 8.93 | 14.8 | 32.5 | 116 | 2.38 |
+| tt_low_high | 5.31 | 7.35 | 12.6 | 29.4 | 118 | 2.05 |
+| tt_high_low | 3.75 | 4.40 | 5.78 | 8.92 | 17.1 | 0.648 |
+
+Fourth run, burst and gated benches, counts, with the gated bench's longest wait from gate-ON to ready. The burst has 40 photons at every crossing.
+
+| Crossing | Burst avalanches | Burst pulses | Missed | Extra | Gated due | Optional | Forbidden | Gated pulses | Wait after gate-ON (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| sf_cold | 21 | 21 | 0 | 0 | 23 | 1 | 35 | 23 | 1.36 |
+| fs_cold | 23 | 23 | 0 | 0 | 23 | 1 | 35 | 24 | 1.52 |
+| sf_hot_low | 20 | 20 | 0 | 0 | 23 | 1 | 35 | 23 | 1.46 |
+| fs_hot_low | 20 | 20 | 0 | 0 | 23 | 1 | 35 | 23 | 1.61 |
+| sf_hot_high | 26 | 26 | 0 | 0 | 22 | 14 | 23 | 36 | 1.06 |
+| fs_hot_high | 25 | 25 | 0 | 0 | 23 | 13 | 23 | 36 | 1.19 |
+| ff_hot_low | 23 | 23 | 0 | 0 | 23 | 1 | 35 | 23 | 1.35 |
+| ff_cold_high | 29 | 29 | 0 | 0 | 23 | 13 | 23 | 36 | 0.88 |
+| ss_rc_low | 20 | 20 | 0 | 0 | 23 | 1 | 35 | 23 | 1.74 |
+| ff_rc_high | 28 | 28 | 0 | 0 | 23 | 13 | 23 | 36 | 1.04 |
+| ss_cold_low | 20 | 20 | 0 | 0 | 23 | 1 | 35 | 23 | 1.64 |
+| ss_hot_high | 20 | 20 | 0 | 0 | 23 | 1 | 35 | 23 | 1.70 |
+| tt_low_high | 23 | 23 | 0 | 0 | 23 | 1 | 35 | 23 | 1.43 |
+| tt_high_low | 29 | 29 | 0 | 0 | 23 | 13 | 23 | 36 | 1.16 |
+
+Fourth run, gateshort bench, counts over the dark runs at 4 and 5 ns bits and the photon sweep at 4 ns bits (26 photons), with the longest wait from gate-ON to ready after a one-bit gate-OFF.
+
+| Crossing | Avalanches | Pulses | Due | Dark pulses | Gate-OFF pulses | Missed due | Wait after gate-ON (ns) |
+|---|---|---|---|---|---|---|---|
+| sf_cold | 16 | 13 | 13 | 0 | 0 | 0 | 1.86 |
+| fs_cold | 16 | 13 | 13 | 0 | 0 | 0 | 1.88 |
+| sf_hot_low | 26 | 13 | 13 | 0 | 0 | 0 | 1.88 |
+| fs_hot_low | 25 | 13 | 13 | 0 | 0 | 0 | 1.97 |
+| sf_hot_high | 19 | 13 | 13 | 0 | 0 | 0 | 1.11 |
+| fs_hot_high | 17 | 13 | 13 | 0 | 0 | 0 | 1.18 |
+| ff_hot_low | 19 | 13 | 13 | 0 | 0 | 0 | 1.67 |
+| ff_cold_high | 15 | 13 | 13 | 0 | 0 | 0 | 0.92 |
+| ss_rc_low | 26 | 13 | 13 | 0 | 0 | 0 | 2.22 |
+| ff_rc_high | 16 | 13 | 13 | 0 | 0 | 0 | 1.04 |
+| ss_cold_low | 25 | 13 | 13 | 0 | 0 | 0 | 2.20 |
+| ss_hot_high | 25 | 13 | 13 | 0 | 0 | 0 | 2.19 |
+| tt_low_high | 17 | 13 | 13 | 0 | 0 | 0 | 1.83 |
+| tt_high_low | 19 | 13 | 13 | 0 | 0 | 0 | 1.16 |
+
+## Third run
+
+Third run, extracted layout, the revision before this one. Event bench, burst and gated counts, and the ratio from the sweep.
 
 | Crossing | Onset (ns), max 1.5 | Reset recovery (ns), max 3 | Release (ns), max 0.5 | Dead time at VCON 0.2 V (ns), max 10 | Undershoot (%), max 5 | Dead-time ratio, min 3 | Burst count error, 0 | Gated false pulses, 0 |
 |---|---|---|---|---|---|---|---|---|
@@ -93,7 +174,7 @@ Third run, burst and gated benches, counts, with the gated bench's longest wait 
 | tt_low_high | 23 | 23 | 0 | 0 | 23 | 1 | 35 | 23 | 1.40 |
 | tt_high_low | 29 | 29 | 0 | 0 | 23 | 13 | 23 | 36 | 1.09 |
 
-### Third run, ff_cold_high
+### Third run at ff_cold_high
 
 The first attempt of the third run met every row at eleven crossings. At ff_cold_high the operating point had RST, HOLD and DET high, the reset NMOS gate at 0.97 V and the anode at 1.87 V, a balance of the reset against its own release that the new qoff pull-down on the reset gate made reachable. The nodesets on ANODE, QG, DET and the timer were lost when ngspice fell back to gmin stepping. The transient left that point in about 2.5 ns and then ran a normal cycle, but the event and sweep benches refuse a run that does not start idle, so they gave no figure and the rows that they feed were not measured there. With the reset NMOS gate, HOLD and RST steered to 0 V as well, the operating point converges directly, and the repeated run above met every row at ff_cold_high. The event bench at tt gives the same figures to five digits with and without the added nodesets.
 
@@ -221,9 +302,17 @@ The benches now steer DET and the timing node to 0 V as well, the timing node is
 
 ## Close margins
 
+In the fourth run, on the extracted layout:
+
+- The dead-time ratio is 3.11 against 3 at fs_hot_high, where the starving PMOS is fastest (13.0 ns at VCON 1.0 V). The goal of 3.3 that holds the locked corners is not set at the crossings, and fs_hot_high is under it.
+- Undershoot is 4.24% against 5% at tt_high_low.
+- The dead time at VCON 1.0 V is 2180 ns at sf_cold, 0.82 us short of the sweep's 3 us stop.
+- Onset is at most 1.09 ns and the release at most 0.37 ns, against 1.5 and 0.5 ns.
+- The wait from gate-ON to ready after a one-bit gate-OFF is at most 2.22 ns (ss_rc_low).
+
 In the third run, on the extracted layout:
 
-- The dead-time ratio is 3.13 against 3 at fs_hot_high, where the starving PMOS is fastest (16.1 ns at VCON 1.0 V in the second run, 13.0 ns now). The goal of 3.3 that holds the locked corners is not set at the crossings, and fs_hot_high is under it.
+- The dead-time ratio is 3.13 against 3 at fs_hot_high (16.1 ns at VCON 1.0 V in the second run, 13.0 ns in the third).
 - Undershoot is 4.27% against 5% at tt_high_low.
 - The dead time at VCON 1.0 V is 2181 ns at sf_cold, 0.82 us short of the sweep's 3 us stop.
 - Onset is at most 1.07 ns and the release at most 0.36 ns, against 1.5 and 0.5 ns.
@@ -237,4 +326,4 @@ In the second run, on the extracted layout:
 
 ## Not covered
 
-- Only the event, sweep, burst and gated benches were run at the crossings, in every run. Clocked, lockup, gatefall, mismatch, power and startup were not, except startup once at ff_cold_high in the first run. The lockup case, an avalanche held by the reset, is the slowest pulse of the design (1.88 ns after its onset at ss_hot, against the 2.0 ns window of the pulse counter). Outside the configuration, the lockup bench was run once with `signoff sim` at ss_rc_low, fs_hot_low and sf_hot_low on the extracted layout, and counted 0 at each. With its photon moved to 97% of VEX, in a scratch copy of the deck, the pulse came at most 1.88 ns after its onset (ss_rc_low).
+- Only the event, sweep, burst and gated benches were run at the crossings, in every run, and the gateshort bench in the fourth. Clocked, lockup, gatefall, mismatch, power and startup were not, except startup once at ff_cold_high in the first run. The lockup case, an avalanche held by the reset, is the slowest pulse of the design (1.88 ns after its onset at ss_hot, against the 2.0 ns window of the pulse counter). Outside the configuration, the lockup bench was run once with `signoff sim` at ss_rc_low, fs_hot_low and sf_hot_low on the extracted layout, and counted 0 at each. With its photon moved to 97% of VEX, in a scratch copy of the deck, the pulse came at most 1.88 ns after its onset (ss_rc_low).

@@ -129,3 +129,6 @@ With the sequencer taken from the routed netlist (41 kit cells, with the clock t
 
 ## Crossing ff_cold_high started mid-reset
 The crossing run of this revision (ff, -20 C, VDD 1.98 V, VEX 3.6 V) gave no event or sweep figure, because the operating point came out with RST, HOLD and DET high and the reset NMOS gate at 0.97 V against the quench PMOS, the anode at 1.87 V. That is an unstable balance of the reset against its own release, and the pixel left it in about 2.5 ns and then ran a normal cycle, but the benches refuse a run that does not start idle. The nodesets on the anode, QG, DET and the timer were lost once ngspice fell back to gmin stepping. The benches now also steer the reset NMOS gate, HOLD and RST to their idle levels, and the operating point at that crossing converges directly. It appeared once the qoff pull-down hung on the reset gate; the crossing had started idle before.
+
+## One-bit gate-OFF gave pulses with no photon at ss
+The gated bench ran 20 ns bits with WIDTH 1, so every gate-OFF lasted 40 ns and the anode parked before gate-ON. No transistor bench ran a gate-OFF shorter than the park time (up to 9.6 ns at ss_hot). The gateshort bench, time-gated from the routed sequencer with WIDTH 2 (one bit of gate-OFF in each frame), gave on the extracted layout 4 pulses with no light in four gate-OFF windows at 4 ns bits at ss_cold and ss_hot, and 4 at 5 ns bits at ss_hot. With a photon swept across the GATE rise at 4 ns bits, avalanches that started with GATE low gave 3 pulses at ss_hot and 2 at ss_cold. tt and ff_hot gave none. The 3 um gate-OFF NMOS met the 7 um sense PMOS with QG half way down, so DET rose only once the 1 um quench PMOS had lifted the anode, about 4 ns after GATE fell at ss_hot on the schematic. A shorter gate-OFF ended with DET low, so ARMED set at gate-ON and nothing reset the pixel, while qoff, behind the slow GOFF shifter, held QG low until the anode crossed the trip. The gate-OFF NMOS is now 6 um, which takes QG low against the sense PMOS, so DET rises 1.2 to 2.2 ns after GATE falls and gate-ON always finds the pixel detected. The quench PMOS is now 2 um, which parks the anode in 3.2 to 4.7 ns, so an avalanche that starts late in a short gate-OFF ends before the gate-ON reset takes hold. The quench PMOS was first drawn as one 2 um finger, which moved its gate down beside the sense PMOS gate strap and failed DRC, so it is drawn as two 1 um fingers. The gateshort bench now gives no false pulse at the four corners (gateoff and gateshort benches, extracted layout, the run of `signoff run signoff/baoqen.toml` on this revision) and at the fourteen crossings (`doc/crossings.md`).

@@ -8,7 +8,7 @@ We take the settings of "Time-Controlled SPAD Receivers in Optical Wireless Comm
 
 | Setting | Value |
 |---|---|
-| Dead time | 10 ns, VCON 0.689 V on the tt row of `model/corners.csv` |
+| Dead time | 10 ns, VCON 0.688 V on the tt row of `model/corners.csv` |
 | Bit length | 15 ns for free-running against clock-driven, 5 ns for time-gated against free-running |
 | Photon rate of a 1 | 0.297 photons/ns at the pixel (9 nW on a 64-pixel array at 420 nm) |
 | Photon rate of a 0 | none |
@@ -25,19 +25,19 @@ Counts per bit, with the mean and variance of the model against the reference's 
 
 | Mode | Bit (ns) | Bit value | Bits | Mean | Variance | Reference mean | Reference variance | Reference |
 |---|---|---|---|---|---|---|---|---|
-| free-running | 15 | 1 | 5061 | 0.8858 | 0.3134 | 0.7960 | 0.1624 | (5), unbroken run |
+| free-running | 15 | 1 | 5061 | 0.8868 | 0.3139 | 0.7960 | 0.1624 | (5), unbroken run |
 | free-running | 15 | 0 | 4939 | 0.0016 | 0.0016 | 0.0015 | 0.0015 | (5), unbroken run |
-| clock-driven | 15 | 1 | 5061 | 0.9299 | 0.3083 | 0.9273 | 0.2887 | (2), whole bit |
+| clock-driven | 15 | 1 | 5061 | 0.9303 | 0.3088 | 0.9273 | 0.2887 | (2), whole bit |
 | clock-driven | 15 | 0 | 4939 | 0.0016 | 0.0016 | 0.0015 | 0.0015 | (2), whole bit |
 | free-running | 5 | 1 | 5061 | 0.3353 | 0.2229 | 0.2653 | 0.1949 | (5), unbroken run |
 | free-running | 5 | 0 | 4939 | 0.0004 | 0.0004 | 0.0005 | 0.0005 | (5), unbroken run |
-| time-gated | 5 | 1 | 5026 | 0.3462 | 0.2264 | 0.3389 | 0.2240 | (2), 3.66 ns window |
-| time-gated | 5 | 0 | 4974 | 0.0006 | 0.0006 | 0.0004 | 0.0004 | (2), 3.66 ns window |
+| time-gated | 5 | 1 | 5026 | 0.3450 | 0.2260 | 0.3365 | 0.2233 | (2), 3.63 ns window |
+| time-gated | 5 | 0 | 4974 | 0.0006 | 0.0006 | 0.0004 | 0.0004 | (2), 3.63 ns window |
 
-- Clock-driven counts more 1s per bit than free-running at 15 ns (0.930 against 0.886), as the reference finds, because no cycle runs on into the next bit.
-- Clock-driven agrees with (2) within 0.3%. A cycle that spans the bit start ends 1.22 ns after the CRST edge (`crst_to_ready_ns`), not at the edge, which loses counts, and a photon in the 0.51 ns before that ready (`rearm_to_ready_ns`) is held and counted at it, which wins them back.
+- Clock-driven counts more 1s per bit than free-running at 15 ns (0.930 against 0.887), as the reference finds, because no cycle runs on into the next bit.
+- Clock-driven agrees with (2) within 0.4%. A cycle that spans the bit start ends 1.24 ns after the CRST edge (`crst_to_ready_ns`), not at the edge, which loses counts, and a photon in the 0.52 ns before that ready (`rearm_to_ready_ns`) is held and counted at it, which wins them back.
 - Free-running counts more than (5) after a 0, since such a 1 starts on a ready pixel. The variance grows for the same reason, because the count of a 1 then depends on the bit before it.
-- Time-gated agrees with (2) within 2.2% once the window is cut to the span in which a count can happen. The pixel is ready 1.18 ns after gate-ON (`gate_to_ready_ns`), a photon in the 0.51 ns before that is held and counted at it (`rearm_to_ready_ns`), and an avalanche gives a pulse only if DET rises before GATE falls, 0.67 ns after its onset (`onset_to_det_ns`). That leaves 3.66 ns of the 5 ns bit. The model counts 2.2% more than (2) in this mode, and the cause of the difference was not looked into.
+- Time-gated agrees with (2) within 2.6% once the window is cut to the span in which a count can happen. The pixel is ready 1.21 ns after gate-ON (`gate_to_ready_ns`), a photon in the 0.52 ns before that is held and counted at it (`rearm_to_ready_ns`), and an avalanche gives a pulse only if DET rises before GATE falls, 0.69 ns after its onset (`onset_to_det_ns`). That leaves 3.63 ns of the 5 ns bit. The model counts 2.5% more than (2) in this mode, and the cause of the difference was not looked into.
 
 ## Running it
 
