@@ -69,7 +69,7 @@ says so and the part stands in ``signoff/pending``.
      - medium
      - A VEX-absent detector in the sense stage holds DET low. NOVDD also holds DET low while VDD
        is missing, through a net from the reset driver to the sense stage that the plan's port
-       tables lacked. GATE stays low until both supplies are up.
+       tables lacked. GATE stays low until both supplies have been up for 200 ns.
      - The startup bench, counting OUT from time zero with each VDD-side latch started in both
        states.
    * - R8

@@ -33,7 +33,7 @@ Every transistor figure below comes from the extracted layout (Magic, capacitanc
 | Dead time at VCON 0.2 V, stretch (event), ns | at most 5 at tt | 4.27 |  |  |  | extracted |
 | Dead time ratio, VCON 1.0 V over 0.2 V (sweep) | at least 3 | 8.45 | 154 | 17.5 | 3.41 | extracted |
 | Smallest dead-time step over the VCON sweep (sweep), ns | at least 0.01 at tt | 1.12 |  |  |  | extracted |
-| Onset to output edge (event), ns | at most 1.5 | 0.813 | 1.02 | 1.09 | 0.706 | extracted |
+| Onset to output edge, photon on a ready pixel (event), ns | at most 1.5 | 0.813 | 1.02 | 1.09 | 0.706 | extracted |
 | Reset start to anode armed (event), ns | at most 3 | 0.729 | 0.885 | 1.03 | 0.656 | extracted |
 | Anode armed to reset released (event, `frontend.toml`), ns | at most 0.5 | 0.239 | 0.359 | 0.349 | 0.184 | extracted |
 | Anode undershoot after the reset (event), % of VEX | at most 5 | 3.69 | 3.00 | 3.72 | 3.55 | extracted |

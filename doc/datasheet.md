@@ -78,7 +78,7 @@ In the clocked, gated and gateshort transistor benches, GATE and CRST come from 
 
 ## Supply sequencing
 
-Either supply may come up first. While VDD is missing, a detector on VEX (NOVDD) holds the reset NMOS off, presets the level shifters, pulls QG low and holds DET low, so the anode is parked at VEX with the SPAD at breakdown. While VEX is missing, a detector in the sense stage holds DET low. GATE must stay low until both supplies are up, so that ARMED clears. The startup bench ramps each order with each early latch started in both states.
+Either supply may come up first. While VDD is missing, a detector on VEX (NOVDD) holds the reset NMOS off, presets the level shifters, pulls QG low and holds DET low, so the anode is parked at VEX with the SPAD at breakdown. While VEX is missing, a detector in the sense stage holds DET low. GATE must stay low until both supplies have been up for 200 ns, the wait of the startup bench, so that ARMED clears and the supply detectors have let DET go. GATE raised sooner after a fast ramp can give a pulse with no photon at the slow corners. The startup bench ramps each order with each early latch started in both states.
 
 ## Blocks
 
@@ -103,7 +103,7 @@ Every transistor figure below comes from the extracted layout (Magic, capacitanc
 | Dead time at VCON 0.2 V, stretch (event), ns | at most 5 at tt | 4.27 |  |  |  | extracted |
 | Dead time ratio, VCON 1.0 V over 0.2 V (sweep) | at least 3 | 8.45 | 154 | 17.5 | 3.41 | extracted |
 | Smallest dead-time step over the VCON sweep (sweep), ns | at least 0.01 at tt | 1.12 |  |  |  | extracted |
-| Onset to output edge (event), ns | at most 1.5 | 0.813 | 1.02 | 1.09 | 0.706 | extracted |
+| Onset to output edge, photon on a ready pixel (event), ns | at most 1.5 | 0.813 | 1.02 | 1.09 | 0.706 | extracted |
 | Reset start to anode armed (event), ns | at most 3 | 0.729 | 0.885 | 1.03 | 0.656 | extracted |
 | Anode armed to reset released (event, `frontend.toml`), ns | at most 0.5 | 0.239 | 0.359 | 0.349 | 0.184 | extracted |
 | Anode undershoot after the reset (event), % of VEX | at most 5 | 3.69 | 3.00 | 3.72 | 3.55 | extracted |
