@@ -415,13 +415,8 @@ def window_start(records):
     return longest
 
 
-def run_gated(records):
+def gated_totals(records):
     totals = {"due": 0, "optional": 0, "forbidden": 0, "pulses": 0, "false_pulses": 0}
-    try:
-        start = window_start(records)
-    except InputError as error:
-        print(f"pulses.py: {error}", file=sys.stderr)
-        return 2
     for record in records:
         classes = classify(record)
         pulse_times = output_pulses(record)
@@ -442,24 +437,16 @@ def run_gated(records):
         unmatched_due = sum(1 for index, (_, kind) in enumerate(classes)
                             if kind == "due" and index not in matched)
         totals["false_pulses"] += unmatched_pulses + unmatched_due
-    report(totals)
-    if start is not None:
-        print(f"window_start_ns = {start / NS:.4f}")
-    return 0
+    return totals
 
 
 # Short gate-OFF windows. Each pulse is matched to the latest avalanche in the match window
 # before it. A pulse with no avalanche of its own is a dark pulse, one whose avalanche started
 # while GATE was low is a gate-OFF pulse, and a due photon without a pulse is missed. All three
 # are false.
-def run_gateshort(records):
+def gateshort_totals(records):
     totals = {"photons": 0, "avalanches": 0, "pulses": 0, "due": 0,
               "dark_pulses": 0, "gate_off_pulses": 0, "missed_due": 0}
-    try:
-        start = window_start(records)
-    except InputError as error:
-        print(f"pulses.py: {error}", file=sys.stderr)
-        return 2
     for record in records:
         avalanche_times = onsets(record)
         pulse_times = output_pulses(record)
@@ -486,7 +473,19 @@ def run_gateshort(records):
                 totals["missed_due"] += 1
     totals["false_pulses"] = (totals["dark_pulses"] + totals["gate_off_pulses"]
                               + totals["missed_due"])
-    report(totals)
+    return totals
+
+
+GATED_TOTALS = {"gated": gated_totals, "gateshort": gateshort_totals}
+
+
+def run_gated(bench, records):
+    try:
+        start = window_start(records)
+    except InputError as error:
+        print(f"pulses.py: {error}", file=sys.stderr)
+        return 2
+    report(GATED_TOTALS[bench](records))
     if start is not None:
         print(f"window_start_ns = {start / NS:.4f}")
     return 0
@@ -507,10 +506,8 @@ def main(arguments):
         print(f"pulses.py: {error}", file=sys.stderr)
         return 2
 
-    if bench == "gated":
-        return run_gated(records)
-    if bench == "gateshort":
-        return run_gateshort(records)
+    if bench in GATED_TOTALS:
+        return run_gated(bench, records)
     return run_counting(bench, records)
 
 
